@@ -1,0 +1,109 @@
+kuscal_cmp offset over mismatch seeds
+* corner.spice is written by run_bench.py and must load a mismatch section
+* (tt_mm) and set seed_first and seed_last with .csparam.
+.include corner.spice
+.include ../../spice/kuscal_cmp.spice
+
+.param tr=100p
+.param ia=100u ib={ia-2u} ramp=1.3u
+
+* supply and bias
+vdd vdd 0 {vdd}
+ibias vdd vbm 50u
+xbias vbm vbm 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2
++ ad=1.856 as=3.712 pd=13.38 ps=26.76
+
+* control sequence
+* Window B stays open after its 15 cycles. A small current then walks INTB
+* down through INTA by about 0.2 mV a cycle while STB fires every cycle, so
+* the cycle where CMP falls brackets the offset.
+vpre pre_drive 0 pwl(0 {vdd} 10n {vdd} {10n+tr} 0)
+vsela sela_drive 0 pwl(0 0 10n 0 {10n+tr} {vdd} 160n {vdd} {160n+tr} 0)
+vselb selb_drive 0 pwl(0 0 170n 0 {170n+tr} {vdd})
+vstb stb_drive 0 pulse(0 {vdd} 330n {tr} {tr} {5n-tr} 10n)
+rpre pre_drive pre 100
+rsela sela_drive sela 100
+rselb selb_drive selb 100
+rstb stb_drive stb 100
+ren vdd en 100
+cdac calbus 0 500f
+iba calbus 0 pwl(0 0 10n 0 {10n+tr} {ia} 160n {ia} {160n+tr} 0)
+ibb calbus 0 pwl(0 0 170n 0 {170n+tr} {ib} 320n {ib} {320n+tr} {ramp})
+cload cmp 0 20f
+xdut calbus sela selb pre stb en cmp vbm vdd 0 kuscal_cmp
+
+.ic v(xdut.q)={vdd} v(xdut.qn)=0
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+set sum = 0
+set sumsq = 0
+set count = 0
+let first_seed = seed_first
+set seed = "$&first_seed"
+let last_seed = seed_last
+set last = "$&last_seed"
+
+* Keep the loop state in variables, because every run opens a new plot
+* and a vector set in an older plot would be read back instead.
+while $seed <= $last
+  setseed $seed
+  reset
+  save v(xdut.inta) v(xdut.intb) v(cmp) v(vdd)
+  echo "progress: seed $seed"
+  tran 0.5n 780n
+  let cycles = 45
+  let half = v(vdd)[0]/2
+  let vin = v(xdut.inta) - v(xdut.intb)
+  let inputs = vector(cycles)
+  let outputs = vector(cycles)
+
+* sample the input at each STB edge and CMP 4 ns later
+  let k = 0
+  while k < cycles
+    let edge = 330.05e-9 + k*10e-9
+    meas tran m_vin find vin at=$&edge
+    let edge = edge + 4e-9
+    meas tran m_cmp find v(cmp) at=$&edge
+    let inputs[k] = m_vin
+    let outputs[k] = m_cmp
+    let k = k + 1
+  end
+
+* find the first 0 decision and take the midpoint with the cycle before
+  let first = -1
+  let k = 0
+  while k < cycles
+    if outputs[k] < half & first < 0
+      let first = k
+    end
+    let k = k + 1
+  end
+  if first > 0
+    let offset_mv = 1e3*(inputs[first] + inputs[first - 1])/2
+    echo "offset_mv_seed_$seed = $&offset_mv"
+    let acc = $sum + offset_mv
+    set sum = "$&acc"
+    let acc = $sumsq + offset_mv*offset_mv
+    set sumsq = "$&acc"
+    let acc = $count + 1
+    set count = "$&acc"
+  else
+    echo "offset_out_of_range_seed = $seed"
+  end
+  let next = $seed + 1
+  set seed = "$&next"
+end
+
+* summary of this run
+if $count > 1
+  let mean = $sum/$count
+  let sigma = sqrt(($sumsq - $count*mean*mean)/($count - 1))
+  echo "offset_seeds = $count"
+  echo "offset_mean_mv = $&mean"
+  echo "offset_sigma_mv = $&sigma"
+end
+.endc
+.end

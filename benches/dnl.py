@@ -1,0 +1,136 @@
+"""MSB-transition DNL on transistors"""
+
+import sys
+
+import numpy as np
+
+from kuscal_bench import (
+    MSB_COUNT,
+    PERIOD,
+    UNIT,
+    BenchError,
+    Runs,
+    agreement,
+    agreement_codes,
+    cells_from_dc,
+    check_agreement,
+    describe_cells,
+    dc_sequence,
+    output,
+)
+from model.measure import msb_dnl, worst
+from model.search import calibrate
+from model.transfer import msb_transition_codes, transfer
+
+CURRENTS = ["i(vloadp)", "i(vloadn)"]
+INTEGRATORS = ["v(xdut.xcmp.inta)", "v(xdut.xcmp.intb)"]
+TRIM_CYCLES = 520
+WORD_CYCLES = 432
+COMPARISON_CYCLES = 36
+INTEGRATOR_FARADS = 65e-12
+
+
+def step_codes(tag):
+    """Endpoints, then the codes on both sides of every MSB transition."""
+    below, at = msb_transition_codes()
+    lines = [f"code 0 2 {tag}_0", f"code 1023 2 {tag}_1023"]
+    for j, (low, high) in enumerate(zip(below, at), start=1):
+        lines += [f"code {low} 2 {tag}_below{j}", f"code {high} 2 {tag}_at{j}"]
+    return lines
+
+
+def stepped_dnl(waves, sequence, tag):
+    def differential(label):
+        positive, negative = output(waves, sequence, f"{tag}_{label}")
+        return positive - negative
+
+    lsb = (differential("1023") - differential("0")) / 1023
+    below = [differential(f"below{j}") for j in range(1, MSB_COUNT + 1)]
+    at = [differential(f"at{j}") for j in range(1, MSB_COUNT + 1)]
+    return msb_dnl(below, at, lsb)
+
+
+def integrator_drop(waves, sequence):
+    """INTA over window A of the code-1 search's first comparison."""
+    done, cycles = sequence.calibrations[1]
+    if cycles != WORD_CYCLES:
+        raise BenchError(f"the code-1 search took {cycles} cycles, not {WORD_CYCLES}")
+
+    # The search's first cycle 0 starts at the edge after the command's start
+    first = done - (WORD_CYCLES + 1) * PERIOD
+    before = waves.at(INTEGRATORS[0], first + 2 * PERIOD)
+    after = waves.at(INTEGRATORS[0], first + 18 * PERIOD)
+    return before - after
+
+
+def main():
+    runs = Runs()
+
+    # Trim and code-1 search on transistors
+    calibration = ["reset 2", "cal 1 0", "cal 2 1", "dump"] + agreement_codes()
+    cycles = 2 + TRIM_CYCLES + WORD_CYCLES + 30 + 6 + 4
+    sequence, waves = runs.run("cal", calibration, cycles, CURRENTS + INTEGRATORS)
+    if len(sequence.calibrations) != 2 or sequence.trim is None or 1 not in sequence.words:
+        raise BenchError("the calibration run did not finish both searches")
+    trim, w1 = sequence.trim, sequence.words[1]
+    cal_agreement = agreement(waves, sequence)
+    drop = integrator_drop(waves, sequence)
+    print(f"transistors: trim {trim}, w[1] {w1}, cal_clip {sequence.clip}", flush=True)
+
+    # DC bench of the same circuit and seed at the transistors' trim
+    dc_lines = dc_sequence(trim, w1)
+    dc_cycles = 2 + sum(int(line.split()[2]) if line.startswith("code") else 1 for line in dc_lines) + 4
+    dc_log, dc_waves = runs.run("dc", dc_lines, dc_cycles, CURRENTS)
+    check_agreement(cal_agreement, agreement(dc_waves, dc_log), ("calibration", "DC"))
+    cells = cells_from_dc(dc_waves, dc_log, trim)
+    describe_cells(cells, trim)
+
+    # Integrator drop against the DC currents
+    window_current = cells.msb[0] + cells.caldac_current(32, trim)
+    expected = 15 * PERIOD * window_current / INTEGRATOR_FARADS
+    print(f"integrator drop = {drop * 1e3:.2f} mV, 15 cycles x {window_current * 1e6:.2f} uA / 65 pF "
+          f"= {expected * 1e3:.2f} mV (ratio {drop / expected:.4f})", flush=True)
+
+    # Model words from the transistors' trim and code-1 word
+    own = calibrate(cells)
+    print(f"model alone: trim {own.trim}, w[1] {own.words[1]} (transistors: trim {trim}, w[1] {w1})", flush=True)
+    model = calibrate(cells, start_trim=trim, start_w1=w1)
+    words = [int(word) for word in model.words]
+    print("words: " + " ".join(str(word) for word in words), flush=True)
+
+    # Transistor steps with centre words, then with calibrated words
+    steps = ["reset 2", f"load 16 {trim}"] + step_codes("raw")
+    steps += [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)] + step_codes("cal")
+    step_cycles = 2 + sum(int(line.split()[2]) if line.startswith("code") else 1 for line in steps) + 4
+    step_log, step_waves = runs.run("steps", steps, step_cycles, CURRENTS)
+    raw = stepped_dnl(step_waves, step_log, "raw")
+    calibrated = stepped_dnl(step_waves, step_log, "cal")
+
+    # Model DNL on the same words
+    below, at = msb_transition_codes()
+    model_out = transfer(cells, trim, words)
+    model_lsb = (model_out[1023] - model_out[0]) / 1023
+    model_dnl = msb_dnl(model_out[below], model_out[at], model_lsb)
+    gap = np.abs(model_dnl - calibrated)
+
+    print(" j   raw    cal  model", flush=True)
+    for j in range(MSB_COUNT):
+        print(f"{j + 1:2d} {raw[j]:+.3f} {calibrated[j]:+.3f} {model_dnl[j]:+.3f}", flush=True)
+    print(f"trim_transistors = {trim}")
+    print(f"trim_model = {own.trim}")
+    print(f"w1_transistors = {w1}")
+    print(f"w1_model = {own.words[1]}")
+    print(f"integrator_drop_mv = {drop * 1e3:.3f}")
+    print(f"integrator_expected_mv = {expected * 1e3:.3f}")
+    print(f"dnl_raw_lsb = {worst(raw).magnitude:.4f}")
+    print(f"dnl_cal_lsb = {worst(calibrated).magnitude:.4f}")
+    print(f"model_gap_lsb = {gap.max():.4f}")
+    print(f"lsb_ua = {UNIT * 2e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"dnl: error: {error}", file=sys.stderr)
+        sys.exit(1)

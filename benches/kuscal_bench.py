@@ -1,0 +1,246 @@
+"""Transistor runs of the whole DAC"""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.cells import (  # noqa: E402
+    CALDAC_WEIGHTS,
+    MSB_COUNT,
+    ROUNDING_WEIGHT,
+    UNIT,
+    Cells,
+    TrimLaw,
+)
+
+PERIOD = 10e-9
+COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
+
+# Simulator settings shared by every deck of a command bench, so that every
+# run solves exactly the same circuit
+OPTIONS = ".option reltol=1e-3 abstol=1e-10 vntol=1e-5"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+class Runs:
+    """Decks of one command bench: one circuit, one seed, other command files."""
+
+    def __init__(self):
+        self.folder = Path(setting("SIGNOFF_DIR"))
+        self.header = Path(setting("SIGNOFF_HEADER"))
+        self.netlist = Path(setting("SIGNOFF_NETLIST"))
+        self.corner = setting("SIGNOFF_CORNER")
+        self.vdd = float(setting("SIGNOFF_VDD"))
+        if not COSIM_IMAGE.exists():
+            raise BenchError(f"{COSIM_IMAGE} is missing; run make build first")
+
+    def deck(self, name, stop, saves):
+        """The same deck for every run, but for its stop time and saved vectors."""
+        lines = [
+            f"* kuscal {name} run",
+            f'.include "{self.header}"',
+            f'.include "{self.netlist}"',
+            f'.include "{ROOT / "spice" / "kuscal.spice"}"',
+            f'.include "{ROOT / "benches" / "harness.spice"}"',
+            '.model logic d_cosim simulation="ivlng" delay=1n sim_args=["./kuscal_cosim.vvp"]',
+            OPTIONS,
+            ".control",
+            "set num_threads=1",
+            "save " + " ".join(saves),
+            f"tran 50p {stop:.4g} 0 1n",
+            "rusage totiter traniter trantime",
+            "wrdata waves.txt " + " ".join(saves),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, sequence, cycles, saves):
+        """Run one deck in its own folder and return its log and waveforms."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in ("waves.txt", "kuscal_seq.log"):
+            (folder / old).unlink(missing_ok=True)
+        (folder / "kuscal.seq").write_text("\n".join(sequence) + "\n")
+        shutil.copyfile(COSIM_IMAGE, folder / "kuscal_cosim.vvp")
+        (folder / "deck.sp").write_text(self.deck(name, cycles * PERIOD, saves))
+
+        print(f"{name}: {cycles} cycles at {self.corner}", flush=True)
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        text = (folder / "ngspice.log").read_text(errors="replace")
+        errors = [line for line in text.splitlines()
+                  if re.search(r"(?i)\berror\b|aborted|timestep too small|singular", line)]
+        if done.returncode != 0 or errors or not (folder / "waves.txt").exists():
+            detail = errors[0] if errors else f"exit {done.returncode}"
+            raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'}")
+        seconds = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
+        if seconds:
+            print(f"{name}: transient took {float(seconds[1]):.0f} s", flush=True)
+        return Sequence(folder / "kuscal_seq.log"), Waves(folder / "waves.txt", saves)
+
+
+class Sequence:
+    """The command sequencer's log: code windows, calibration and read-back."""
+
+    def __init__(self, path):
+        if not path.exists():
+            raise BenchError(f"{path} is missing: the logic never ran")
+        self.codes, self.words, self.trim, self.clip, self.calibrations = {}, {}, None, None, []
+        self.ended = False
+        for line in path.read_text().splitlines():
+            fields = line.split()
+            if not fields:
+                continue
+            if fields[0] == "code":
+                self.codes[fields[1]] = (int(fields[2]), float(fields[3]) * 1e-9, int(fields[4]))
+            elif fields[0] == "trim":
+                self.trim = int(fields[1])
+            elif fields[0] == "word":
+                self.words[int(fields[1])] = int(fields[2])
+            elif fields[0] == "clip":
+                self.clip = int(fields[1])
+            elif fields[0] == "cal_done":
+                cycles = int(fields[2].split("=")[1])
+                self.calibrations.append((float(fields[1]) * 1e-9, cycles))
+            elif fields[0] == "end":
+                self.ended = True
+        if not self.ended:
+            raise BenchError(f"{path} has no end line: the run stopped before its command file did")
+
+    def window(self, label):
+        """The last full clock period of a held code, at the outputs."""
+        if label not in self.codes:
+            raise BenchError(f"the sequence log has no code labelled {label}")
+        _, first_edge, cycles = self.codes[label]
+        if cycles < 2:
+            raise BenchError(f"code {label} is held {cycles} cycle, too short to settle")
+
+        # Cells move one edge after the code is registered, half a period later
+        end = first_edge + (cycles + 0.5) * PERIOD
+        return end - PERIOD, end
+
+
+class Waves:
+    """Vectors written by wrdata: one time column before every vector."""
+
+    def __init__(self, path, names):
+        data = np.loadtxt(path, ndmin=2)
+        if data.shape[1] != 2 * len(names) or len(data) < 10:
+            raise BenchError(f"{path} does not hold the {len(names)} saved vectors")
+        self.time = data[:, 0]
+        self.vectors = {name.lower(): data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+    def __getitem__(self, name):
+        return self.vectors[name.lower()]
+
+    def average(self, name, start, end):
+        """Time average over [start, end], trapezoidal on the simulator's own points."""
+        if not self.time[0] <= start < end <= self.time[-1]:
+            raise BenchError(f"window {start:.4g}..{end:.4g} s lies outside the run")
+        inside = (self.time > start) & (self.time < end)
+        time = np.concatenate(([start], self.time[inside], [end]))
+        value = np.interp(time, self.time, self[name])
+        return float(np.trapezoid(value, time) / (end - start))
+
+    def at(self, name, time):
+        return float(np.interp(time, self.time, self[name]))
+
+
+def output(waves, sequence, label):
+    """Currents into IOUTP and IOUTN over a held code's last period."""
+    start, end = sequence.window(label)
+    return (waves.average("i(vloadp)", start, end), waves.average("i(vloadn)", start, end))
+
+
+# DC bench of the cells at one trim code
+def dc_sequence(trim, w1):
+    """Codes that give every cell current, with w[1] and the trim loaded first."""
+    lines = ["reset 2", f"load 16 {trim}", f"load 1 {w1}"]
+    lines += agreement_codes()
+    lines += ["code 0 2 zero"]
+    lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
+    lines += [f"code {b} 2 llsb{b}" for b in (1, 2, 4)]
+
+    # MSB sums with every word at 0
+    lines += [f"load {j} 0" for j in range(1, MSB_COUNT + 1)]
+    lines += [f"code {64 * j} 2 msb{j}" for j in range(1, MSB_COUNT + 1)]
+
+    # CALDAC bits, one at a time through w[1]
+    for bit in range(len(CALDAC_WEIGHTS)):
+        lines += [f"load 1 {1 << bit}", f"code 64 2 caldac{bit}"]
+    return lines
+
+
+def agreement_codes():
+    return ["code 0 2 agree0", "code 63 2 agree63", "code 64 2 agree64"]
+
+
+def agreement(waves, sequence):
+    """MSB cell 1 and L, as seen at IOUTP with the stored words: (I64 - I0, I63 - I0)."""
+    zero = output(waves, sequence, "agree0")[0]
+    return (output(waves, sequence, "agree64")[0] - zero, output(waves, sequence, "agree63")[0] - zero)
+
+
+def cells_from_dc(waves, sequence, trim, trim_law=None):
+    """Cell currents from the DC bench, referred to a trim scale of 1.0."""
+    trim_law = trim_law or TrimLaw.nominal()
+    scale = trim_law.scale(trim)
+    positive = {label: output(waves, sequence, label)[0] for label in sequence.codes}
+    total = np.mean([sum(output(waves, sequence, label)) for label in sequence.codes])
+
+    zero = positive["zero"]
+    ulsb = np.diff([zero] + [positive[f"ulsb{u}"] for u in range(1, 8)])
+    llsb = np.array([positive[f"llsb{b}"] - zero for b in (1, 2, 4)])
+    msb = np.diff([0.0] + [positive[f"msb{j}"] for j in range(1, MSB_COUNT + 1)])
+    caldac = np.array([positive[f"caldac{bit}"] - positive["msb1"] for bit in range(len(CALDAC_WEIGHTS))])
+
+    # Dummy and rounding cell are both on IOUTN in conversion; the rounding
+    # cell is taken at its nominal share of the unit, a 0.12 uA cell
+    rounding = ROUNDING_WEIGHT * ulsb.mean() / 8
+    dummy = total - msb.sum() - ulsb.sum() - llsb.sum() - caldac.sum() - rounding
+    if min(msb.min(), ulsb.min(), llsb.min(), caldac.min(), dummy) <= 0:
+        raise BenchError("a cell current from the DC bench is not positive")
+    return Cells(msb=msb, ulsb=ulsb / scale, llsb=llsb / scale, dummy=dummy / scale,
+                 caldac=caldac / scale, rounding=rounding / scale, trim_law=trim_law)
+
+
+def check_agreement(first, second, what, limit=1e-3):
+    """Two decks measured the same currents; a different die shows here."""
+    worst = 0.0
+    for name, a, b in zip(("MSB cell 1", "L"), first, second):
+        error = abs(a - b) / abs(b)
+        worst = max(worst, error)
+        print(f"agreement {name}: {a * 1e6:.4f} uA in the {what[0]} run, "
+              f"{b * 1e6:.4f} uA in the {what[1]} run ({100 * error:.4f} %)", flush=True)
+    if worst > limit:
+        raise BenchError(f"the {what[0]} and {what[1]} runs disagree by {100 * worst:.3f} %, "
+                         f"beyond {100 * limit:.1f} %: they do not simulate the same die")
+    return worst
+
+
+def describe_cells(cells, trim):
+    print(f"cells at trim {trim} (I_u = {UNIT * 1e6:.4f} uA):", flush=True)
+    print("  msb / 64 I_u: " + " ".join(f"{value / (64 * UNIT):.4f}" for value in cells.msb), flush=True)
+    print(f"  L / 64 I_u: {cells.reference(trim) / (64 * UNIT):.4f}, "
+          f"MSB mean / 64 I_u: {cells.msb.mean() / (64 * UNIT):.4f}", flush=True)
+    print("  caldac / I_u: " + " ".join(f"{value / UNIT:.4f}" for value in cells.caldac_at(trim)), flush=True)

@@ -1,0 +1,84 @@
+"""SFDR and power with a 10.16 MHz tone on transistors"""
+
+import sys
+
+import numpy as np
+
+from kuscal_bench import (
+    MSB_COUNT,
+    PERIOD,
+    BenchError,
+    Runs,
+    agreement,
+    agreement_codes,
+    cells_from_dc,
+    check_agreement,
+    describe_cells,
+    dc_sequence,
+)
+from model.measure import coherent_tone_codes, sfdr_dbc
+from model.search import calibrate
+
+CURRENTS = ["i(vloadp)", "i(vloadn)", "i(vdda)"]
+SIGNAL_BIN = 13
+SAMPLES = 128
+LEAD_IN = 32
+START_TRIM = 16
+START_WORD = 32
+SETTLE_CYCLES = 16
+
+
+def cycles_of(lines):
+    return sum(int(line.split()[2]) if line.startswith("code") else
+               int(line.split()[1]) if line.split()[0] in ("reset", "idle") else 1 for line in lines)
+
+
+def main():
+    runs = Runs()
+
+    # DC bench at the reset trim and words
+    dc_lines = dc_sequence(START_TRIM, START_WORD)
+    dc_log, dc_waves = runs.run("dc", dc_lines, cycles_of(dc_lines) + 6, CURRENTS[:2])
+    cells = cells_from_dc(dc_waves, dc_log, START_TRIM)
+    describe_cells(cells, START_TRIM)
+
+    # Trim and words by the model's copy of the logic's search
+    stored = calibrate(cells)
+    words = [int(word) for word in stored.words]
+    print(f"model: trim {stored.trim}, words " + " ".join(map(str, words)), flush=True)
+
+    # Tone run, with the agreement codes first
+    codes = coherent_tone_codes(SAMPLES, SIGNAL_BIN)
+    order = np.concatenate((codes[SAMPLES - LEAD_IN:], codes))
+    lines = ["reset 2", f"load 16 {START_TRIM}", f"load 1 {START_WORD}"] + agreement_codes()
+    lines += [f"load 16 {stored.trim}"] + [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)]
+    lines += [f"idle {SETTLE_CYCLES}"]
+    lines += [f"code {code} 1 tone{index}" for index, code in enumerate(order)]
+    tone_log, tone_waves = runs.run("tone", lines, cycles_of(lines) + 6, CURRENTS)
+    check_agreement(agreement(dc_waves, dc_log), agreement(tone_waves, tone_log), ("DC", "tone"))
+
+    # Each period's mean of I_P - I_N
+    samples = []
+    for index in range(LEAD_IN, LEAD_IN + SAMPLES):
+        _, first_edge, _ = tone_log.codes[f"tone{index}"]
+        start = first_edge + 1.5 * PERIOD
+        samples.append(tone_waves.average("i(vloadp)", start, start + PERIOD)
+                       - tone_waves.average("i(vloadn)", start, start + PERIOD))
+    sfdr = sfdr_dbc(np.array(samples), SIGNAL_BIN)
+
+    # Analog supply over the same 128 periods
+    _, first_edge, _ = tone_log.codes[f"tone{LEAD_IN}"]
+    start = first_edge + 1.5 * PERIOD
+    supply = -tone_waves.average("i(vdda)", start, start + SAMPLES * PERIOD)
+    power = supply * runs.vdd
+
+    print(f"sfdr_dbc = {sfdr:.2f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"tone: error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,101 @@
+* Bias and LSB trim
+
+.subckt kuscal_bias IREF T0 T1 T2 T3 T4 VBM VBL VDD VSS
+
+* MSB diode, 50 uA from IREF
+* W of 12.8 at the cells' L gives 125 uA per 32 um cell
+XDM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=12.8 L=1 nf=2
++ ad=1.856 as=1.856 pd=13.38 ps=13.38
+
+* VBM filter
+* a triode device of a few kilohm with the decoupling below keeps cell
+* switching kickback off the diode
+XRF IREF VDD VBM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VBM decoupling
+* with the cells' 480 um^2 of gate it holds VBM through 15 switching cells
+XCM VSS VBM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=12 nf=2
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* sink for the PMOS diode, 31.25 uA
+XSK NP VBM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* PMOS diode, 155 units of 0.42 x 4 um
+* LVT keeps 0.2 V beyond Vdsat on every leg at ss -40 C and 1.62 V
+XPD NP NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=65.1 L=4 nf=8
++ ad=4.72 as=4.72 pd=36.87 ps=36.87
+
+* fixed leg, 0.95 I_L0 into the LSB diode (294.5 units)
+XPF VBL NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=123.7 L=4 nf=16
++ ad=8.97 as=8.97 pd=70.5 ps=70.5
+
+* trim legs, 1 to 16 units of 0.1 I_L0 / 31
+* each leg is steered to VBL or dumped to VSS and never cut off
+XPT0 NT0 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPT1 NT1 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPT2 NT2 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=4 nf=1
++ ad=0.487 as=0.487 pd=3.94 ps=3.94
+XPT3 NT3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=1
++ ad=0.974 as=0.974 pd=7.3 ps=7.3
+XPT4 NT4 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.72 L=4 nf=1
++ ad=1.949 as=1.949 pd=14.02 ps=14.02
+
+* trim steering
+XSA0 VBL TB0 NT0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB0 VSS T0 NT0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA1 VBL TB1 NT1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB1 VSS T1 NT1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA2 VBL TB2 NT2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB2 VSS T2 NT2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA3 VBL TB3 NT3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSB3 VSS T3 NT3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSA4 VBL TB4 NT4 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSB4 VSS T4 NT4 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* trim inversion
+XIP0 TB0 T0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN0 TB0 T0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP1 TB1 T1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN1 TB1 T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP2 TB2 T2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN2 TB2 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP3 TB3 T3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN3 TB3 T3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP4 TB4 T4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* LSB diode, 32 units of 2 x 8 um at I_L0 = 62.5 uA
+* the LSB gates on VBL add about 15 pF, so no separate decoupling is placed
+XDL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8
++ ad=4.64 as=4.64 pd=37.16 ps=37.16
+
+* wire load
+CWVBM VBM VSS 30f
+CWVBL VBL VSS 30f
+CWNP NP VSS 20f
+
+.ends

@@ -1,0 +1,97 @@
+# kuscal
+
+kuscal is a 10-bit, 100 MS/s current-steering transmit DAC for SKY130. It steers 2 mA of
+full scale into 50 ohm per side, returned to VDD, from a 1.62 V to 1.98 V supply over
+-40 C to 85 C. A foreground self-calibration first trims the LSB bias so that the lower
+segments plus the dummy unit equal the mean MSB cell, and then stores one CALDAC word for
+each MSB code in a register file. The word is looked up on every cycle, so the MSB sources
+can be drawn far smaller than intrinsic matching would need.
+
+The technique follows the foreground MSB calibration through a CALDAC and a register file
+of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper 7.2).
+
+## Block diagram
+
+```
+ code[9:0], load port --> kuscal_ctrl (SystemVerilog, 100 MHz)
+                            | cell bits, word, TRIM[4:0], CAL SELA SELB PRE STB EN         ^ CMP
+                            v                                                              |
+ CLK --> clock buffer --> kuscal_latch (39) --> kuscal_array ---------+                   |
+                                          +--> kuscal_caldac ---------+ AP, AN            |
+                                          +--> controls               v                   |
+             IREF --> kuscal_bias --> VBM, VBL            kuscal_route --> IOUTP, IOUTN   |
+                                                               | CALBUS                   |
+                                                               +--> kuscal_cmp -----------+
+```
+
+| block | file | contents |
+|---|---|---|
+| kuscal_array | spice/kuscal_array.spice | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an NMOS switch pair to AP and AN |
+| kuscal_latch | spice/kuscal_latch.spice | latch open while its clock pin is high, cross-coupled keeper and skewed switch drivers |
+| kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u and the I_u/16 rounding cell, on VBL |
+| kuscal_bias | spice/kuscal_bias.spice | MSB diode from IREF, VBM filter, LVT PMOS feed of the LSB diode with five steered trim legs |
+| kuscal_route | spice/kuscal_route.spice | PMOS output switches, and the calibration path from AP to CALBUS and from AN to VDD |
+| kuscal_cmp | spice/kuscal_cmp.spice | two 65 pF MIM integrators, their switches, preamp, StrongARM latch and SR latch |
+| kuscal | spice/kuscal.spice | the top, which wires the blocks and the clock buffer |
+| kuscal_ctrl | rtl/ | code register, decoders, register file, load and read-back port, calibration sequencer |
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet) at the typical corner
+unless it says otherwise, from the run named beside it.
+
+| row | specification | result | source |
+|---|---|---|---|
+| fs_current | 2 mA +- 5 % | 2.045 mA at tt, 2.021 mA at ss_cold, 2.063 mA at ff_hot | schematic, `signoff sim signoff/kuscal.toml dc --corner CORNER` |
+
+## Set-up
+
+kuscal needs ngspice 45 with d_cosim and Icarus Verilog 13, Yosys, Python 3 with numpy
+and pytest, and `signoff`, the project's sign-off command, all on PATH, with the SKY130
+kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up and
+checking:
+
+```
+make typical      # builds the co-simulation images and runs the dnl bench at tt
+.ci/run           # installs what the project uses, then runs make test
+```
+
+`make test` runs the measurement and model tests, the co-simulation smoke test and
+`signoff run` on every configuration in signoff/. Only the last line of `signoff run`,
+SIGNOFF PASS, is a sign-off. While rows or parts stand in signoff/pending the last line is
+SIGNOFF OPEN, and CI prints that list.
+
+## Interfaces
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | 100 MHz clock; every cell and control moves on its falling edge |
+| IREF | in | 50 uA reference current into the chip |
+| IOUTP, IOUTN | out | current outputs, 50 ohm to VDD each |
+| code[9:0] | in | DAC code, two cycles of latency to the latches |
+| cmd, cmd_code, cmd_start | in | 1 trims the LSB bias, 2 searches the word of one MSB code, 3 does both for every code |
+| load_en, load_addr, load_data | in | writes word 1 to 15 (address 1 to 15) or the trim code (address 16) |
+| rd_addr, rd_data | in, out | reads back the words and the trim code |
+| busy, cal_clip | out | calibration running; a word or trim search ended at a range end |
+
+## Calibration
+
+A comparison integrates configuration X on one MIM integrator for 15 clock cycles,
+configuration Y on the other for 15 cycles, and strobes the comparator, 36 cycles in all.
+Every search runs twice with the integrators swapped and stores floor((a + b + 1)/2), so
+comparator offset and the order of the windows cancel. The trim search compares the mean
+of the 15 MSB cells, one per cycle, with L, and takes 520 cycles. Each word search compares
+MSB cell j and the CALDAC at the trial word with L and the CALDAC at w[j-1], and takes 432
+cycles. A full calibration takes 7,000 cycles (70 us).
+
+## Repository
+
+| folder | contents |
+|---|---|
+| spice/ | one block a file, and the top |
+| rtl/ | kuscal_ctrl and its submodules |
+| benches/ | decks, command benches, the co-simulation wrapper and the logic testbench |
+| model/ | the Python model of the searches and the DNL, INL and SFDR measurements |
+| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| tests/ | command files (cases/) and planted faults (faults/) |
+| doc/ | design review table and design notes |

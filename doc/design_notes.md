@@ -1,0 +1,50 @@
+# Design notes
+
+Each note gives a failure met while the design was built, its cause and its fix.
+
+## IREF reached no device
+
+The first conversion run gave 0.1 nA at both outputs. The IREF port of kuscal_bias was
+connected to nothing inside the block, so VBM sat at 0 V. The MSB diode now sits on IREF,
+and a triode NMOS of a few kilohm joins IREF to VBM, which with the VBM decoupling keeps
+cell kickback off the diode.
+
+## Transient run too slow
+
+A 300 ns run of the whole DAC took 2.1 s a clock cycle (about 85 time points a cycle,
+6 ms an iteration for about 800 MOS devices), which made a 1,300-cycle dnl run about
+45 minutes on one core. The clock inverter was moved out of the 39 latches into one
+shared stage, so each latch has 13 devices, and the command benches run with
+`reltol=1e-3 abstol=1e-10 vntol=1e-5`. The same 300 ns run then took 0.8 to 0.9 s a
+cycle with reltol 3e-3. A stop time alone does not set the step limit in ngspice: without
+a maximum step the run used 10 ps steps throughout.
+
+## d_cosim port limits
+
+ngspice's Icarus shim moves one 32-bit VPI word for each port, so the 44 outputs of the
+logic are split into two vectors (26 cell bits and 18 others), and the d_cosim instance
+lists all 44 nodes in one output list, most significant bit of each port first. ngspice
+also lowers the case of every sim_args string and reads `name=value` inside it as a
+parameter, so a plusarg such as `+seq=PATH` broke the deck. Each plain deck therefore has
+its own image with its command file set by a parameter at build time, and the command
+benches write `kuscal.seq` into their own run folder.
+
+## Clock feedthrough against the settling band
+
+The first settling figure was 15 ns although the step had settled in about 1.2 ns: every
+clock edge puts a 110 to 150 uV spike on the differential output, and the 0.5 LSB band is
+99 uV. The step bench now compares each point with the same clock phase three periods
+later, so the periodic feedthrough is not counted as settling. The spikes themselves stay
+and show in the tone bench's spectrum.
+
+## Trim rounding past three quarters of a step
+
+The model of the searches showed the stored trim up to 0.80 trim step above the ideal,
+because the I_u/16 rounding cell is 0.30 of a trim step (0.21 I_u). The rounding cell now
+joins the trim's X for 12 of the 15 window cycles, 0.24 of a trim step, and the model's
+sweep holds the trim within +-0.75 step.
+
+## numpy 2 has no trapz
+
+The first bench scripts called `np.trapz`, which numpy 2.4 removed. They use
+`np.trapezoid`.

@@ -8,6 +8,7 @@ from kuscal_bench import (
     MSB_COUNT,
     PERIOD,
     UNIT,
+    SETTLE,
     BenchError,
     Runs,
     agreement,
@@ -26,7 +27,6 @@ CURRENTS = ["i(vloadp)", "i(vloadn)"]
 INTEGRATORS = ["v(xdut.xcmp.inta)", "v(xdut.xcmp.intb)"]
 TRIM_CYCLES = 520
 WORD_CYCLES = 432
-COMPARISON_CYCLES = 36
 INTEGRATOR_FARADS = 65e-12
 
 
@@ -36,6 +36,9 @@ def step_codes(tag):
     lines = [f"code 0 2 {tag}_0", f"code 1023 2 {tag}_1023"]
     for j, (low, high) in enumerate(zip(below, at), start=1):
         lines += [f"code {low} 2 {tag}_below{j}", f"code {high} 2 {tag}_at{j}"]
+
+    # The last code is held one cycle more, because loads may follow it
+    lines[-1] = lines[-1].replace(" 2 ", " 3 ")
     return lines
 
 
@@ -51,15 +54,17 @@ def stepped_dnl(waves, sequence, tag):
 
 
 def integrator_drop(waves, sequence):
-    """INTA over window A of the code-1 search's first comparison."""
-    done, cycles = sequence.calibrations[1]
-    if cycles != WORD_CYCLES:
-        raise BenchError(f"the code-1 search took {cycles} cycles, not {WORD_CYCLES}")
+    """INTA over window A of the code-1 search's first comparison.
 
-    # The search's first cycle 0 starts at the edge after the command's start
-    first = done - (WORD_CYCLES + 1) * PERIOD
-    before = waves.at(INTEGRATORS[0], first + 2 * PERIOD)
-    after = waves.at(INTEGRATORS[0], first + 18 * PERIOD)
+    INTA sits at VDD from the precharge until the window opens in cycle 2,
+    and holds its final value from cycle 17 to the next precharge in cycle 36,
+    so both samples stand a few cycles clear of any edge.
+    """
+    starts = [time for time, text in sequence.starts if text == "cal 2 1"]
+    if len(starts) != 1:
+        raise BenchError("the sequence log does not show the code-1 search starting")
+    before = waves.highest(INTEGRATORS[0], starts[0], starts[0] + 8 * PERIOD)
+    after = waves.at(INTEGRATORS[0], starts[0] + 26 * PERIOD)
     return before - after
 
 
@@ -67,20 +72,21 @@ def main():
     runs = Runs()
 
     # Trim and code-1 search on transistors
-    calibration = ["reset 2", "cal 1 0", "cal 2 1", "dump"] + agreement_codes()
-    cycles = 2 + TRIM_CYCLES + WORD_CYCLES + 30 + 6 + 4
-    sequence, waves = runs.run("cal", calibration, cycles, CURRENTS + INTEGRATORS)
+    calibration = SETTLE + ["cal 1 0", "cal 2 1", "dump"] + agreement_codes()
+    sequence, waves = runs.run("cal", calibration, CURRENTS + INTEGRATORS,
+                               TRIM_CYCLES + WORD_CYCLES + 4)
     if len(sequence.calibrations) != 2 or sequence.trim is None or 1 not in sequence.words:
         raise BenchError("the calibration run did not finish both searches")
+    for (_, cycles), expected in zip(sequence.calibrations, (TRIM_CYCLES, WORD_CYCLES)):
+        if cycles != expected:
+            raise BenchError(f"a search took {cycles} cycles, not {expected}")
     trim, w1 = sequence.trim, sequence.words[1]
     cal_agreement = agreement(waves, sequence)
     drop = integrator_drop(waves, sequence)
     print(f"transistors: trim {trim}, w[1] {w1}, cal_clip {sequence.clip}", flush=True)
 
     # DC bench of the same circuit and seed at the transistors' trim
-    dc_lines = dc_sequence(trim, w1)
-    dc_cycles = 2 + sum(int(line.split()[2]) if line.startswith("code") else 1 for line in dc_lines) + 4
-    dc_log, dc_waves = runs.run("dc", dc_lines, dc_cycles, CURRENTS)
+    dc_log, dc_waves = runs.run("dc", dc_sequence(trim, w1), CURRENTS)
     check_agreement(cal_agreement, agreement(dc_waves, dc_log), ("calibration", "DC"))
     cells = cells_from_dc(dc_waves, dc_log, trim)
     describe_cells(cells, trim)
@@ -99,10 +105,9 @@ def main():
     print("words: " + " ".join(str(word) for word in words), flush=True)
 
     # Transistor steps with centre words, then with calibrated words
-    steps = ["reset 2", f"load 16 {trim}"] + step_codes("raw")
+    steps = SETTLE + [f"load 16 {trim}"] + step_codes("raw")
     steps += [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)] + step_codes("cal")
-    step_cycles = 2 + sum(int(line.split()[2]) if line.startswith("code") else 1 for line in steps) + 4
-    step_log, step_waves = runs.run("steps", steps, step_cycles, CURRENTS)
+    step_log, step_waves = runs.run("steps", steps, CURRENTS)
     raw = stepped_dnl(step_waves, step_log, "raw")
     calibrated = stepped_dnl(step_waves, step_log, "cal")
 

@@ -24,9 +24,12 @@ from model.cells import (  # noqa: E402
 PERIOD = 10e-9
 COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
 
-# Simulator settings shared by every deck of a command bench, so that every
-# run solves exactly the same circuit
-OPTIONS = ".option reltol=1e-3 abstol=1e-10 vntol=1e-5"
+# Tolerances of every run; with reltol 3e-3 the held-code currents moved by up
+# to 0.46 uA, with 1e-3 they lie within 0.3 nA of a 1e-4 run
+TOLERANCE = "reltol=1e-3 abstol=1e-11 vntol=1e-6"
+
+# Cycles at the start of a run for the bias to settle from its operating point
+SETTLE = ["reset 2", "idle 20"]
 
 
 class BenchError(RuntimeError):
@@ -53,7 +56,7 @@ class Runs:
             raise BenchError(f"{COSIM_IMAGE} is missing; run make build first")
 
     def deck(self, name, stop, saves):
-        """The same deck for every run, but for its stop time and saved vectors."""
+        """The same deck for every run, but for its analysis and saved vectors."""
         lines = [
             f"* kuscal {name} run",
             f'.include "{self.header}"',
@@ -61,8 +64,8 @@ class Runs:
             f'.include "{ROOT / "spice" / "kuscal.spice"}"',
             f'.include "{ROOT / "benches" / "harness.spice"}"',
             '.model logic d_cosim simulation="ivlng" delay=1n sim_args=["./kuscal_cosim.vvp"]',
-            OPTIONS,
             ".control",
+            f"option {TOLERANCE}",
             "set num_threads=1",
             "save " + " ".join(saves),
             f"tran 50p {stop:.4g} 0 1n",
@@ -73,8 +76,9 @@ class Runs:
         ]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, sequence, cycles, saves):
+    def run(self, name, sequence, saves, calibration_cycles=0):
         """Run one deck in its own folder and return its log and waveforms."""
+        cycles = cycles_of(sequence) + calibration_cycles + 6
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in ("waves.txt", "kuscal_seq.log"):
@@ -99,6 +103,22 @@ class Runs:
         return Sequence(folder / "kuscal_seq.log"), Waves(folder / "waves.txt", saves)
 
 
+def cycles_of(lines):
+    """Clock cycles that a command file takes, but for its calibrations."""
+    total = 0
+    for line in lines:
+        fields = line.split()
+        if fields[0] == "code":
+            total += int(fields[2])
+        elif fields[0] in ("reset", "idle"):
+            total += int(fields[1])
+        elif fields[0] == "dump":
+            total += 17
+        else:
+            total += 1
+    return total
+
+
 class Sequence:
     """The command sequencer's log: code windows, calibration and read-back."""
 
@@ -106,13 +126,21 @@ class Sequence:
         if not path.exists():
             raise BenchError(f"{path} is missing: the logic never ran")
         self.codes, self.words, self.trim, self.clip, self.calibrations = {}, {}, None, None, []
+        self.starts, self.held_on = [], {}
+        last_code = None
         self.ended = False
         for line in path.read_text().splitlines():
             fields = line.split()
             if not fields:
                 continue
-            if fields[0] == "code":
+            if fields[0] == "start":
+                self.starts.append((float(fields[1]) * 1e-9, " ".join(fields[2:])))
+                if last_code is not None:
+                    self.held_on[last_code] = fields[2] == "code"
+                    last_code = None
+            elif fields[0] == "code":
                 self.codes[fields[1]] = (int(fields[2]), float(fields[3]) * 1e-9, int(fields[4]))
+                last_code = fields[1]
             elif fields[0] == "trim":
                 self.trim = int(fields[1])
             elif fields[0] == "word":
@@ -128,15 +156,18 @@ class Sequence:
             raise BenchError(f"{path} has no end line: the run stopped before its command file did")
 
     def window(self, label):
-        """The last full clock period of a held code, at the outputs."""
+        """The last full clock period of a held code, at the outputs.
+
+        Cells move one edge after the code is registered and the latches pass
+        them on half a period later. A load that follows reaches the CALDAC one
+        cycle sooner than a code would, so the code's last period is lost then.
+        """
         if label not in self.codes:
             raise BenchError(f"the sequence log has no code labelled {label}")
         _, first_edge, cycles = self.codes[label]
-        if cycles < 2:
-            raise BenchError(f"code {label} is held {cycles} cycle, too short to settle")
-
-        # Cells move one edge after the code is registered, half a period later
-        end = first_edge + (cycles + 0.5) * PERIOD
+        end = first_edge + (cycles + (1.5 if self.held_on.get(label, True) else 0.5)) * PERIOD
+        if end - PERIOD < first_edge + 2.5 * PERIOD - 1e-12:
+            raise BenchError(f"code {label} is held {cycles} cycles, too short to settle before its window")
         return end - PERIOD, end
 
 
@@ -165,6 +196,10 @@ class Waves:
     def at(self, name, time):
         return float(np.interp(time, self.time, self[name]))
 
+    def highest(self, name, start, end):
+        inside = (self.time >= start) & (self.time <= end)
+        return float(self[name][inside].max())
+
 
 def output(waves, sequence, label):
     """Currents into IOUTP and IOUTN over a held code's last period."""
@@ -175,24 +210,24 @@ def output(waves, sequence, label):
 # DC bench of the cells at one trim code
 def dc_sequence(trim, w1):
     """Codes that give every cell current, with w[1] and the trim loaded first."""
-    lines = ["reset 2", f"load 16 {trim}", f"load 1 {w1}"]
+    lines = SETTLE + [f"load 16 {trim}", f"load 1 {w1}"]
     lines += agreement_codes()
     lines += ["code 0 2 zero"]
     lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
-    lines += [f"code {b} 2 llsb{b}" for b in (1, 2, 4)]
+    lines += [f"code {b} 2 llsb{b}" for b in (1, 2)] + ["code 4 3 llsb4"]
 
     # MSB sums with every word at 0
     lines += [f"load {j} 0" for j in range(1, MSB_COUNT + 1)]
-    lines += [f"code {64 * j} 2 msb{j}" for j in range(1, MSB_COUNT + 1)]
+    lines += [f"code {64 * j} 2 msb{j}" for j in range(1, MSB_COUNT)] + [f"code {64 * MSB_COUNT} 3 msb{MSB_COUNT}"]
 
     # CALDAC bits, one at a time through w[1]
     for bit in range(len(CALDAC_WEIGHTS)):
-        lines += [f"load 1 {1 << bit}", f"code 64 2 caldac{bit}"]
+        lines += [f"load 1 {1 << bit}", f"code 64 3 caldac{bit}"]
     return lines
 
 
 def agreement_codes():
-    return ["code 0 2 agree0", "code 63 2 agree63", "code 64 2 agree64"]
+    return ["code 0 2 agree0", "code 63 2 agree63", "code 64 3 agree64"]
 
 
 def agreement(waves, sequence):

@@ -7,6 +7,7 @@ import numpy as np
 from kuscal_bench import (
     MSB_COUNT,
     PERIOD,
+    SETTLE,
     BenchError,
     Runs,
     agreement,
@@ -28,17 +29,12 @@ START_WORD = 32
 SETTLE_CYCLES = 16
 
 
-def cycles_of(lines):
-    return sum(int(line.split()[2]) if line.startswith("code") else
-               int(line.split()[1]) if line.split()[0] in ("reset", "idle") else 1 for line in lines)
-
-
 def main():
     runs = Runs()
 
     # DC bench at the reset trim and words
     dc_lines = dc_sequence(START_TRIM, START_WORD)
-    dc_log, dc_waves = runs.run("dc", dc_lines, cycles_of(dc_lines) + 6, CURRENTS[:2])
+    dc_log, dc_waves = runs.run("dc", dc_lines, CURRENTS[:2])
     cells = cells_from_dc(dc_waves, dc_log, START_TRIM)
     describe_cells(cells, START_TRIM)
 
@@ -50,11 +46,11 @@ def main():
     # Tone run, with the agreement codes first
     codes = coherent_tone_codes(SAMPLES, SIGNAL_BIN)
     order = np.concatenate((codes[SAMPLES - LEAD_IN:], codes))
-    lines = ["reset 2", f"load 16 {START_TRIM}", f"load 1 {START_WORD}"] + agreement_codes()
+    lines = SETTLE + [f"load 16 {START_TRIM}", f"load 1 {START_WORD}"] + agreement_codes()
     lines += [f"load 16 {stored.trim}"] + [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)]
     lines += [f"idle {SETTLE_CYCLES}"]
     lines += [f"code {code} 1 tone{index}" for index, code in enumerate(order)]
-    tone_log, tone_waves = runs.run("tone", lines, cycles_of(lines) + 6, CURRENTS)
+    tone_log, tone_waves = runs.run("tone", lines, CURRENTS)
     check_agreement(agreement(dc_waves, dc_log), agreement(tone_waves, tone_log), ("DC", "tone"))
 
     # Each period's mean of I_P - I_N

@@ -6,165 +6,166 @@
 
 * MSB cells, 64 I_u each on VBM
 * L of 1 um holds gds/Id near 0.08 /V; 32 um^2 gives sigma(I)/I of about 0.6 % at tt
-* and 0.8 % at ss -40 C
-XM1 S0 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+* and 0.8 % at ss -40 C; fingers of 6.4 um match the MSB diode's
+XM1 S0 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM1P AP GP0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1N AN GN0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM2 S1 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM2 S1 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM2P AP GP1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2N AN GN1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM3 S2 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM3 S2 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM3P AP GP2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3N AN GN2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM4 S3 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM4 S3 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM4P AP GP3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4N AN GN3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM5 S4 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM5 S4 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM5P AP GP4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5N AN GN4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM6 S5 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM6 S5 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM6P AP GP5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6N AN GN5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM7 S6 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM7 S6 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM7P AP GP6 S6 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7N AN GN6 S6 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM8 S7 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM8 S7 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM8P AP GP7 S7 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8N AN GN7 S7 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM9 S8 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM9 S8 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM9P AP GP8 S8 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9N AN GN8 S8 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM10 S9 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM10 S9 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM10P AP GP9 S9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10N AN GN9 S9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM11 S10 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM11 S10 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM11P AP GP10 S10 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N AN GN10 S10 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM12 S11 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM12 S11 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM12P AP GP11 S11 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12N AN GN11 S11 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM13 S12 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM13 S12 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM13P AP GP12 S12 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM13N AN GN12 S12 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM14 S13 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM14 S13 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM14P AP GP13 S13 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14N AN GN13 S13 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM15 S14 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
-+ ad=4.64 as=4.64 pd=33.16 ps=33.16
+XM15 S14 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
++ ad=5.568 as=5.568 pd=40.44 ps=40.44
 XM15P AP GP14 S14 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM15N AN GN14 S14 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ULSB cells, 8 I_u each on VBL
-* eight 2 x 8 um units in one device, sigma(I)/I about 0.2 %
-XU1 S15 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* eight 2 x 8 um unit fingers, sigma(I)/I about 0.2 %
+XU1 S15 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU1P AP GP15 S15 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU1N AN GN15 S15 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU2 S16 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU2 S16 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU2P AP GP16 S16 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU2N AN GN16 S16 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU3 S17 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU3 S17 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU3P AP GP17 S17 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU3N AN GN17 S17 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU4 S18 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU4 S18 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU4P AP GP18 S18 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU4N AN GN18 S18 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU5 S19 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU5 S19 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU5P AP GP19 S19 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU5N AN GN19 S19 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU6 S20 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU6 S20 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU6P AP GP20 S20 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU6N AN GN20 S20 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XU7 S21 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XU7 S21 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XU7P AP GP21 S21 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XU7N AN GN21 S21 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LLSB cells, 1, 2 and 4 I_u on VBL
-* the unit is 2 x 8 um, sigma(I)/I about 0.6 % at tt, within 1 % at ss -40 C
+* built from the 2 x 8 um unit finger, which narrow-width effects make
+* different from a wider finger; sigma(I)/I about 0.6 % at tt for one unit
 XL0 S22 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL0P AP GP22 S22 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
@@ -172,15 +173,15 @@ XL0P AP GP22 S22 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XL0N AN GN22 S22 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XL1 S23 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XL1 S23 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL1P AP GP23 S23 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL1N AN GN23 S23 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XL2 S24 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XL2 S24 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=4
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
 XL2P AP GP24 S24 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2N AN GN24 S24 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1

@@ -90,8 +90,8 @@ XIN4 TB4 T4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 
 * LSB diode, 32 units of 2 x 8 um at I_L0 = 62.5 uA
 * the LSB gates on VBL add about 15 pF, so no separate decoupling is placed
-XDL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=8
-+ ad=4.64 as=4.64 pd=37.16 ps=37.16
+XDL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=32
++ ad=4.64 as=4.64 pd=73.28 ps=73.28
 
 * wire load
 CWVBM VBM VSS 30f

@@ -5,7 +5,8 @@
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6
 
 * binary cells, I_u/4 to 8 I_u on VBL
-* same 8 um length as the LSB units, so the step tracks the trim
+* same 8 um length as the LSB units, so the step tracks the trim; from I_u up
+* the cells are built of the 2 um unit finger
 XC0 S0 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XC0P AP GP0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
@@ -27,22 +28,22 @@ XC2P AP GP2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 XC2N AN GN2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XC3 S3 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XC3 S3 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC3P AP GP3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC3N AN GN3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XC4 S4 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC4 S4 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=8 nf=4
++ ad=1.16 as=1.16 pd=9.16 ps=9.16
 XC4P AP GP4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC4N AN GN4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XC5 S5 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=2
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+XC5 S5 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=8 nf=8
++ ad=2.32 as=2.32 pd=22.64 ps=22.64
 XC5P AP GP5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC5N AN GN5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1

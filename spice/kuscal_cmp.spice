@@ -46,10 +46,10 @@ xcintb INTB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=36 mult=36
 
 * precharge switches
 * Sized for a time constant near 1 ns with 73 pF at ss, so one PRE cycle
-* clears a full 0.42 V step. Expect a current peak of about 35 mA on VDD.
+* clears a full 0.42 V step. Expect a current peak of up to 40 mA on VDD.
 * Every switch on INTA and INTB is high-Vt. A standard pfet of this width
-* leaks about 0.3 uA at ff 85 C, and because INTA holds 160 ns longer than
-* INTB, that leakage alone gave 0.9 mV of false difference.
+* leaks about 0.3 uA at ff 85 C, which over the extra 160 ns that INTA
+* holds is 0.9 mV of false difference.
 xmprea INTA GPRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=20
 + ad=58 as=63.8 pd=405.8 ps=446.38
 xmpreb INTB GPRE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=400 l=0.15 nf=20

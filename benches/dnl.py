@@ -1,7 +1,5 @@
 """MSB-transition DNL on transistors"""
 
-import sys
-
 import numpy as np
 
 from kuscal_bench import (
@@ -14,6 +12,7 @@ from kuscal_bench import (
     agreement,
     agreement_codes,
     cells_from_dc,
+    command,
     check_agreement,
     describe_cells,
     dc_sequence,
@@ -134,8 +133,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"dnl: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "dnl")

@@ -36,6 +36,15 @@ class BenchError(RuntimeError):
     pass
 
 
+def command(main, name):
+    """Run a bench's main, and turn its errors into one line and exit 1."""
+    try:
+        main()
+    except (BenchError, ValueError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
 def setting(name):
     value = os.environ.get(name)
     if not value:

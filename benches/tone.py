@@ -1,18 +1,16 @@
 """SFDR and power with a 10.16 MHz tone on transistors"""
 
-import sys
-
 import numpy as np
 
 from kuscal_bench import (
     MSB_COUNT,
     PERIOD,
     SETTLE,
-    BenchError,
     Runs,
     agreement,
     agreement_codes,
     cells_from_dc,
+    command,
     check_agreement,
     describe_cells,
     dc_sequence,
@@ -73,8 +71,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, ValueError) as error:
-        print(f"tone: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    command(main, "tone")

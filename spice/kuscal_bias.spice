@@ -18,9 +18,11 @@ XRF IREF VDD VBM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
 XCM VSS VBM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=12 nf=2
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* sink for the PMOS diode, 31.25 uA
-XSK NP VBM VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1
-+ ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sink for the PMOS diode, about 31 uA
+* 5 % under the 8 um ratio, because its drain sits 0.35 V above the MSB
+* diode's and the LSB side came out 5 % above the MSB mean at trim 16
+XSK NP VBM VSS VSS sky130_fd_pr__nfet_01v8 W=7.6 L=1 nf=1
++ ad=2.204 as=2.204 pd=15.78 ps=15.78
 
 * PMOS diode, 155 units of 0.42 x 4 um
 * LVT keeps 0.2 V beyond Vdsat on every leg at ss -40 C and 1.62 V

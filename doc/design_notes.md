@@ -48,3 +48,11 @@ sweep holds the trim within +-0.75 step.
 
 The first bench scripts called `np.trapz`, which numpy 2.4 removed. They use
 `np.trapezoid`.
+
+## LSB side 5 % above the MSB mean
+
+The first tone run at tt put L at 1.058 of 64 I_u against an MSB mean of 1.005 at trim
+16, so the model's trim search ended at code 0 with cal_clip set. The sink that feeds the
+PMOS diode sits with its drain near 1.1 V, 0.35 V above the MSB diode's, and with the
+PMOS legs' own drain difference the LSB feed ran 5 % high. The sink was narrowed from
+8 um to 7.6 um, which puts L at the MSB mean near the middle of the trim range.

@@ -225,9 +225,11 @@ def dc_sequence(trim, w1):
     lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
     lines += [f"code {b} 2 llsb{b}" for b in (1, 2)] + ["code 4 3 llsb4"]
 
-    # MSB sums with every word at 0
+    # MSB cells across their own transitions, with every word at 0
     lines += [f"load {j} 0" for j in range(1, MSB_COUNT + 1)]
-    lines += [f"code {64 * j} 2 msb{j}" for j in range(1, MSB_COUNT)] + [f"code {64 * MSB_COUNT} 3 msb{MSB_COUNT}"]
+    for j in range(1, MSB_COUNT + 1):
+        lines += [f"code {64 * j - 1} 2 below{j}", f"code {64 * j} 2 msb{j}"]
+    lines[-1] = lines[-1].replace(" 2 ", " 3 ")
 
     # CALDAC bits, one at a time through w[1]
     for bit in range(len(CALDAC_WEIGHTS)):
@@ -250,18 +252,24 @@ def cells_from_dc(waves, sequence, trim, trim_law=None):
     trim_law = trim_law or TrimLaw.nominal()
     scale = trim_law.scale(trim)
     positive = {label: output(waves, sequence, label)[0] for label in sequence.codes}
-    total = np.mean([sum(output(waves, sequence, label)) for label in sequence.codes])
 
     zero = positive["zero"]
     ulsb = np.diff([zero] + [positive[f"ulsb{u}"] for u in range(1, 8)])
     llsb = np.array([positive[f"llsb{b}"] - zero for b in (1, 2, 4)])
-    msb = np.diff([0.0] + [positive[f"msb{j}"] for j in range(1, MSB_COUNT + 1)])
+
+    # Each MSB cell from the step at its own transition plus the 63 I_u below,
+    # so the output's droop between distant codes stays out of the cell;
+    # code 63 carries w[0] = 32 and code 64j - 1 the word 0
+    lower = positive["below1"] - zero
+    msb = np.array([positive[f"msb{j}"] - positive[f"below{j}"] + lower + (zero if j == 1 else 0.0)
+                    for j in range(1, MSB_COUNT + 1)])
     caldac = np.array([positive[f"caldac{bit}"] - positive["msb1"] for bit in range(len(CALDAC_WEIGHTS))])
 
-    # Dummy and rounding cell are both on IOUTN in conversion; the rounding
-    # cell is taken at its nominal share of the unit, a 0.12 uA cell
-    rounding = ROUNDING_WEIGHT * ulsb.mean() / 8
-    dummy = total - msb.sum() - ulsb.sum() - llsb.sum() - caldac.sum() - rounding
+    # Dummy and rounding cell stay on IOUTN in conversion, where every other
+    # cell's current also flows at a drooping voltage. The dummy is taken as
+    # the 1 I_u LLSB cell, its own copy, and the rounding cell as I_u/16.
+    dummy = llsb[0]
+    rounding = ROUNDING_WEIGHT * llsb[0]
     if min(msb.min(), ulsb.min(), llsb.min(), caldac.min(), dummy) <= 0:
         raise BenchError("a cell current from the DC bench is not positive")
     return Cells(msb=msb, ulsb=ulsb / scale, llsb=llsb / scale, dummy=dummy / scale,

@@ -56,3 +56,14 @@ The first tone run at tt put L at 1.058 of 64 I_u against an MSB mean of 1.005 a
 PMOS diode sits with its drain near 1.1 V, 0.35 V above the MSB diode's, and with the
 PMOS legs' own drain difference the LSB feed ran 5 % high. The sink was narrowed from
 8 um to 7.6 um, which puts L at the MSB mean near the middle of the trim range.
+
+## Output droop in the DC cell currents
+
+The first DC run took each MSB cell as the difference of the outputs at codes 64(j-1)
+and 64j. IOUTP falls by about 6 mV over those 64 codes, the short switches let every cell
+that is already on lose some current (the nominal cells read from 1.0075 down to 1.0007
+of 64 I_u along the array), and a model built on them would have set each word against
+a droop that the real transition never sees, about 0.08 uA more at every code. Each MSB
+cell is now taken across its own transition (codes 64j - 1 and 64j with every word at 0)
+plus the 63 I_u below, and the dummy, which only ever flows into IOUTN, is taken as its
+copy in the LLSB.

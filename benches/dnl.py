@@ -7,6 +7,7 @@ from kuscal_bench import (
     PERIOD,
     UNIT,
     SETTLE,
+    TRIM_SETTLE,
     BenchError,
     Runs,
     agreement,
@@ -71,7 +72,7 @@ def main():
     runs = Runs()
 
     # Trim and code-1 search on transistors
-    calibration = SETTLE + ["cal 1 0", "cal 2 1", "dump"] + agreement_codes()
+    calibration = SETTLE + agreement_codes() + ["cal 1 0", "cal 2 1", "dump"]
     sequence, waves = runs.run("cal", calibration, CURRENTS + INTEGRATORS,
                                TRIM_CYCLES + WORD_CYCLES + 4)
     if len(sequence.calibrations) != 2 or sequence.trim is None or 1 not in sequence.words:
@@ -104,7 +105,7 @@ def main():
     print("words: " + " ".join(str(word) for word in words), flush=True)
 
     # Transistor steps with centre words, then with calibrated words
-    steps = SETTLE + [f"load 16 {trim}"] + step_codes("raw")
+    steps = SETTLE + [f"load 16 {trim}", f"idle {TRIM_SETTLE}"] + step_codes("raw")
     steps += [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)] + step_codes("cal")
     step_log, step_waves = runs.run("steps", steps, CURRENTS)
     raw = stepped_dnl(step_waves, step_log, "raw")

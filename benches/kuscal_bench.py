@@ -28,8 +28,10 @@ COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
 # to 0.46 uA, with 1e-3 they lie within 0.3 nA of a 1e-4 run
 TOLERANCE = "reltol=1e-3 abstol=1e-11 vntol=1e-6"
 
-# Cycles at the start of a run for the bias to settle from its operating point
+# Cycles at the start of a run for the bias to settle from its operating point,
+# and after a trim change for VBL
 SETTLE = ["reset 2", "idle 20"]
+TRIM_SETTLE = 16
 
 
 class BenchError(RuntimeError):
@@ -219,8 +221,7 @@ def output(waves, sequence, label):
 # DC bench of the cells at one trim code
 def dc_sequence(trim, w1):
     """Codes that give every cell current, with w[1] and the trim loaded first."""
-    lines = SETTLE + [f"load 16 {trim}", f"load 1 {w1}"]
-    lines += agreement_codes()
+    lines = SETTLE + agreement_codes() + [f"load 16 {trim}", f"load 1 {w1}", f"idle {TRIM_SETTLE}"]
     lines += ["code 0 2 zero"]
     lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
     lines += [f"code {b} 2 llsb{b}" for b in (1, 2)] + ["code 4 3 llsb4"]
@@ -238,11 +239,16 @@ def dc_sequence(trim, w1):
 
 
 def agreement_codes():
+    """MSB cell 1 and L at the reset trim and words, which every run starts from.
+
+    Measured before any calibration, because the comparator's preamp kicks
+    VBM when EN falls and conversion runs high for about 2 us after it.
+    """
     return ["code 0 2 agree0", "code 63 2 agree63", "code 64 3 agree64"]
 
 
 def agreement(waves, sequence):
-    """MSB cell 1 and L, as seen at IOUTP with the stored words: (I64 - I0, I63 - I0)."""
+    """MSB cell 1 and L, as seen at IOUTP: (I64 - I0, I63 - I0)."""
     zero = output(waves, sequence, "agree0")[0]
     return (output(waves, sequence, "agree64")[0] - zero, output(waves, sequence, "agree63")[0] - zero)
 

@@ -6,6 +6,7 @@ from kuscal_bench import (
     MSB_COUNT,
     PERIOD,
     SETTLE,
+    TRIM_SETTLE,
     Runs,
     agreement,
     agreement_codes,
@@ -24,7 +25,6 @@ SAMPLES = 128
 LEAD_IN = 32
 START_TRIM = 16
 START_WORD = 32
-SETTLE_CYCLES = 16
 
 
 def main():
@@ -44,9 +44,9 @@ def main():
     # Tone run, with the agreement codes first
     codes = coherent_tone_codes(SAMPLES, SIGNAL_BIN)
     order = np.concatenate((codes[SAMPLES - LEAD_IN:], codes))
-    lines = SETTLE + [f"load 16 {START_TRIM}", f"load 1 {START_WORD}"] + agreement_codes()
+    lines = SETTLE + agreement_codes()
     lines += [f"load 16 {stored.trim}"] + [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)]
-    lines += [f"idle {SETTLE_CYCLES}"]
+    lines += [f"idle {TRIM_SETTLE}"]
     lines += [f"code {code} 1 tone{index}" for index, code in enumerate(order)]
     tone_log, tone_waves = runs.run("tone", lines, CURRENTS)
     check_agreement(agreement(dc_waves, dc_log), agreement(tone_waves, tone_log), ("DC", "tone"))

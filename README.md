@@ -37,12 +37,30 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet) at the typical corner
-unless it says otherwise, from the run named beside it.
+No block is drawn yet, so every figure below comes from the schematic, with every MOS
+carrying its junction areas and the estimated wire loads. Each comes from the CI run of
+`signoff run signoff/kuscal.toml` named in the last column. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
+low). Samples 1 and 2 are the seeded mismatch draws.
 
 | row | specification | result | source |
 |---|---|---|---|
-| fs_current | 2 mA +- 5 % | 2.045 mA at tt, 2.021 mA at ss_cold, 2.063 mA at ff_hot | schematic, `signoff sim signoff/kuscal.toml dc --corner CORNER` |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | DNL_CAL | schematic, dnl bench |
+| dnl_raw | printed | DNL_RAW | schematic, dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | MODEL_GAP | model and schematic, dnl bench |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | SFDR | schematic, tone bench |
+| power | <= 9 mW at tt | POWER | schematic, tone bench |
+| fs_current | 2 mA +- 5 % | FS_CURRENT | schematic, dc bench |
+| settling | <= 7 ns on the extracted core | SETTLING | schematic, step bench; the row stays open until the core is extracted |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
+| inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
+| flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
+
+The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
+Liberty), against a budget of 1,500.
+
+A whole CI run took CI_TIME on the 8-core machine, against an aim of 30 minutes. The six
+dnl runs dominate it, see the design notes.
 
 ## Set-up
 

@@ -67,3 +67,14 @@ a droop that the real transition never sees, about 0.08 uA more at every code. E
 cell is now taken across its own transition (codes 64j - 1 and 64j with every word at 0)
 plus the 63 I_u below, and the dummy, which only ever flows into IOUTN, is taken as its
 copy in the LLSB.
+
+## VBM kicked by the comparator enable
+
+The first full run failed its agreement check at every corner: MSB cell 1 and L read 4 to
+6 % higher just after the calibration than in the DC run. The preamp's tail devices sit
+on VBM with their enable switch at the source, and when EN rises or falls the tail's
+gate-source charge moves VBM by about 9 mV, which recovers through the VBM filter with a
+time constant of about 0.4 us. The agreement codes now run at the start of every deck,
+before any calibration. The kick itself is still in the design and is listed in
+signoff/pending: the first trim trials see VBM low, and conversion right after a
+calibration runs high until VBM recovers.

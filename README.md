@@ -39,19 +39,20 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 
 No block is drawn yet, so every figure below comes from the schematic, with every MOS
 carrying its junction areas and the estimated wire loads. Each comes from the CI run of
-`signoff run signoff/kuscal.toml` named in the last column. The corners are tt (1.8 V,
+`signoff run signoff/kuscal.toml` on commit c39c7db, with the bench named in the last
+column. The corners are tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
 low). Samples 1 and 2 are the seeded mismatch draws.
 
 | row | specification | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | DNL_CAL | schematic, dnl bench |
-| dnl_raw | printed | DNL_RAW | schematic, dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | MODEL_GAP | model and schematic, dnl bench |
-| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | SFDR | schematic, tone bench |
-| power | <= 9 mW at tt | POWER | schematic, tone bench |
-| fs_current | 2 mA +- 5 % | FS_CURRENT | schematic, dc bench |
-| settling | <= 7 ns on the extracted core | SETTLING | schematic, step bench; the row stays open until the core is extracted |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 1.163 and 0.303 LSB; ff_hot 0.367 and 0.295 LSB | schematic, dnl bench |
+| dnl_raw | printed | tt 1.288 and 1.429 LSB; ff_hot 0.747 and 0.893 LSB | schematic, dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | tt 0.195 and 0.313 LSB; ff_hot 0.235 and 0.299 LSB | model and schematic, dnl bench |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 68.7 dBc; ss_cold 64.1 dBc; ff_hot 62.4 dBc | schematic, tone bench |
+| power | <= 9 mW at tt | 4.05 mW at tt | schematic, tone bench |
+| fs_current | 2 mA +- 5 % | tt 2.008 mA; ss_cold 1.971 mA; ff_hot 2.036 mA | schematic, dc bench |
+| settling | <= 7 ns on the extracted core | 1.02 ns at ss_cold -40 C, 0.92 ns at 85 C | schematic, step bench; the row stays open until the core is extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
 | flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
@@ -59,8 +60,41 @@ low). Samples 1 and 2 are the seeded mismatch draws.
 The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
 Liberty), against a budget of 1,500.
 
-A whole CI run took CI_TIME on the 8-core machine, against an aim of 30 minutes. The six
-dnl runs dominate it, see the design notes.
+A whole CI run (`.ci/run` on a clean clone of commit c39c7db) took more than 80 minutes on
+the 8-core machine, against an aim of 30 minutes; the ss_cold dnl runs had not finished
+when this page was written, so their figures are not in the table. The six dnl runs dominate it. Each is about 1,370
+clock cycles of the whole DAC on transistors, single-threaded, and took 75 minutes at tt
+sample 1 (3,218 s, 698 s and 602 s for its three decks) with the other runs sharing the cores (doc/design_notes.md, "dnl run time").
+
+## Linearity before and after calibration
+
+The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 1, from
+the dnl bench in the CI run named above, with every word at its centre (raw), with the
+transistors' trim and code-1 word and the model's words 2 to 15 (calibrated), and the
+model's own figure for the calibrated words. The figures are from the schematic.
+
+| transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
+|---|---|---|---|
+| 1 | +0.741 | -0.076 | -0.194 |
+| 2 | +1.064 | -0.468 | -0.273 |
+| 3 | +1.276 | -0.147 | -0.008 |
+| 4 | +0.797 | -0.203 | -0.145 |
+| 5 | +0.933 | -0.043 | +0.013 |
+| 6 | +0.632 | -0.343 | -0.167 |
+| 7 | +1.201 | +0.011 | +0.123 |
+| 8 | +0.604 | +0.621 | +0.554 |
+| 9 | -0.283 | -0.053 | -0.014 |
+| 10 | +1.288 | +1.093 | +1.039 |
+| 11 | +0.327 | +0.345 | +0.490 |
+| 12 | +1.138 | +1.162 | +1.191 |
+| 13 | +0.532 | +0.552 | +0.534 |
+| 14 | +0.645 | +0.666 | +0.697 |
+| 15 | +0.582 | +0.610 | +0.444 |
+
+In this sample the transistors' trim search ended at 18 against the model's 22, so the
+words walked down about 4 steps a code and clamped at 0 from code 7 (words 32 29 23 17 13
+9 5 0 0 1 0 0 0 0 0 0). Transitions 8 to 15 are therefore left uncalibrated, and the row
+stands in signoff/pending with this cause.
 
 ## Set-up
 

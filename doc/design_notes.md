@@ -78,3 +78,29 @@ time constant of about 0.4 us. The agreement codes now run at the start of every
 before any calibration. The kick itself is still in the design and is listed in
 signoff/pending: the first trim trials see VBM low, and conversion right after a
 calibration runs high until VBM recovers.
+
+## dnl run time
+
+The aim of 12 minutes on one core for one dnl run is missed by a factor of about three.
+Each ngspice run is single-threaded. In the CI run of commit 868f66b, with the six dnl
+runs and three tone runs sharing the 8 cores, the calibration deck (1,010 cycles) took
+2,826 to 3,053 s and the DC deck (160 cycles) 552 to 569 s at tt, ss_cold and ff_hot.
+Run alone, a 60-cycle piece of the calibration deck took 103 s (1.7 s a cycle, about 100
+time points a cycle and 5 ms an iteration for about 700 MOS devices), which puts a whole
+dnl run (about 1,370 cycles over three decks) near 40 minutes on an idle core. Half of
+the time points of a cycle sit in the 250 ps after each clock edge, where ngspice restarts
+its step after the clock source's breakpoints and the 39 latches switch. A clock from a
+sine through kit inverters, without breakpoints, took more time points, not fewer, and
+reltol 3e-3 moved held-code currents by up to 0.46 uA, so neither was kept.
+
+## Words clamped at tt, sample 1
+
+In the CI run of commit c39c7db the transistors' trim search at tt, sample 1, ended at
+code 18 where the model, given the DC currents of the same die, chose 22. L was then
+about 0.8 I_u below the MSB mean, every word fell about 4 steps below the one before,
+and from code 7 on the words clamped at 0, which left calibrated DNL of 1.16 LSB. A probe
+run showed VBM 9 mV low just after EN rises, recovering over about 1 us, while the first
+trim trials run 160 ns after EN rises; that kick is the most likely cause and is not
+fixed yet. The planned fix isolates the preamp's bias from VBM and makes VBM stiffer
+(a lower filter resistance and more decoupling), so that the kick settles within the 16
+cycles before each trim comparison.

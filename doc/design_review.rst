@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 and recomputing its budgets against the specification. Each row below gives the failing
 case, its severity, the fix that the design now carries and the test or run that covers
 it. Rows R14 and R15 come from the model of the searches, which was written after the
-review.
+review, and R16 from the first transistor runs of the whole DAC.
 
 .. list-table::
    :header-rows: 1
@@ -120,3 +120,13 @@ review.
      - The rounding cell stays in the trim's X for 12 of the 15 window cycles, so it adds
        0.24 of a trim step (``rtl/kuscal_pattern.sv`` and the model's ``search_trim``).
      - model test ``test_trim_within_three_quarter_step``; logic bench window check
+   * - R16
+     - The comparator preamp's tail devices sit on VBM with their enable switch at the
+       source, so EN rising or falling moves VBM by about 9 mV for about 1 us. At tt,
+       sample 1, the transistors' trim ended 4 codes below the model's and the words
+       clamped at 0 from code 7 (calibrated DNL 1.16 LSB).
+     - serious
+     - Not fixed yet: the preamp needs a bias isolated from VBM and VBM needs a lower
+       filter resistance and more decoupling. Listed in signoff/pending (bias-kick).
+     - the dnl_cal_typ and dnl_cal rows; the deck agreement check now runs before any
+       calibration

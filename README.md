@@ -46,13 +46,13 @@ low). Samples 1 and 2 are the seeded mismatch draws.
 
 | row | specification | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 1.163 and 0.303 LSB; ff_hot 0.367 and 0.295 LSB | schematic, dnl bench |
-| dnl_raw | printed | tt 1.288 and 1.429 LSB; ff_hot 0.747 and 0.893 LSB | schematic, dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | tt 0.195 and 0.313 LSB; ff_hot 0.235 and 0.299 LSB | model and schematic, dnl bench |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 1.163 and 0.303 LSB; ss_cold 0.430 and 0.460 LSB; ff_hot 0.367 and 0.295 LSB | schematic, dnl bench; missed at tt sample 1, listed in signoff/pending |
+| dnl_raw | printed | tt 1.288 and 1.429 LSB; ss_cold 1.277 and 1.241 LSB; ff_hot 0.747 and 0.893 LSB | schematic, dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | tt 0.195 and 0.313 LSB; ss_cold 0.227 and 0.368 LSB; ff_hot 0.235 and 0.299 LSB | model and schematic, dnl bench; missed, listed in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 68.7 dBc; ss_cold 64.1 dBc; ff_hot 62.4 dBc | schematic, tone bench |
 | power | <= 9 mW at tt | 4.05 mW at tt | schematic, tone bench |
 | fs_current | 2 mA +- 5 % | tt 2.008 mA; ss_cold 1.971 mA; ff_hot 2.036 mA | schematic, dc bench |
-| settling | <= 7 ns on the extracted core | 1.02 ns at ss_cold -40 C, 0.92 ns at 85 C | schematic, step bench; the row stays open until the core is extracted |
+| settling | <= 7 ns on the extracted core | 1.02 ns at ss_cold -40 C, 0.92 ns at 85 C | schematic, step bench; met on the schematic only, listed in signoff/pending until the core is extracted |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
 | flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
@@ -60,9 +60,9 @@ low). Samples 1 and 2 are the seeded mismatch draws.
 The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
 Liberty), against a budget of 1,500.
 
-A whole CI run (`.ci/run` on a clean clone of commit c39c7db) took more than 80 minutes on
-the 8-core machine, against an aim of 30 minutes; the ss_cold dnl runs had not finished
-when this page was written, so their figures are not in the table. The six dnl runs dominate it. Each is about 1,370
+A whole CI run (`.ci/run` on a clean clone of commit c39c7db, with an empty HOME) took
+82 minutes on the 8-core machine, against an aim of 30 minutes. The six dnl runs
+dominate it. Each is about 1,370
 clock cycles of the whole DAC on transistors, single-threaded, and took 75 minutes at tt
 sample 1 (3,218 s, 698 s and 602 s for its three decks) with the other runs sharing the cores (doc/design_notes.md, "dnl run time").
 

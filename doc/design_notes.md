@@ -82,9 +82,10 @@ calibration runs high until VBM recovers.
 ## dnl run time
 
 The aim of 12 minutes on one core for one dnl run is missed by a factor of about three.
-Each ngspice run is single-threaded. In the CI run of commit 868f66b, with the six dnl
-runs and three tone runs sharing the 8 cores, the calibration deck (1,010 cycles) took
-2,826 to 3,053 s and the DC deck (160 cycles) 552 to 569 s at tt, ss_cold and ff_hot.
+Each ngspice run is single-threaded. In the CI run of commit c39c7db, with the six dnl
+runs and three tone runs sharing the 8 cores, the dnl run at tt, sample 1, took 75
+minutes (3,218 s for the calibration deck of 1,010 cycles, 698 s for the DC deck and
+602 s for the step deck), and the whole CI run took 82 minutes.
 Run alone, a 60-cycle piece of the calibration deck took 103 s (1.7 s a cycle, about 100
 time points a cycle and 5 ms an iteration for about 700 MOS devices), which puts a whole
 dnl run (about 1,370 cycles over three decks) near 40 minutes on an idle core. Half of

@@ -1,6 +1,8 @@
 # Design notes
 
-Each note gives a failure met while the design was built, its cause and its fix.
+Each note gives a failure met while the design was built, its cause and its fix. No block
+is drawn yet, so every figure here is from the schematic (or, where a note says so, from
+the model), in the run that the note names.
 
 ## IREF reached no device
 
@@ -105,3 +107,11 @@ trim trials run 160 ns after EN rises; that kick is the most likely cause and is
 fixed yet. The planned fix isolates the preamp's bias from VBM and makes VBM stiffer
 (a lower filter resistance and more decoupling), so that the kick settles within the 16
 cycles before each trim comparison.
+
+## Measurement window on the next load
+
+The first DC run gave CALDAC bits about twice their weight. A load reaches the CALDAC one
+cycle sooner than a code reaches the cells, so a code held 2 cycles and followed by a
+load lost its last period, and the window read the next word. A code that a load follows
+is now held 3 cycles, the window ends one period earlier there, and the bench stops if a
+window would open less than a period after its code settles.

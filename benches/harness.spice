@@ -1,9 +1,11 @@
 * kuscal bench harness
 
 * supplies and reference
-* IREF is the bench's 50 uA reference, with its own 1 pF of pin capacitance
+* IREF is the bench's 50 uA reference, with 10 Mohm of source resistance
+* and 1 pF of pin capacitance
 VDDA vdda 0 {vdd}
 IREF vdda iref 50u
+RIREF vdda iref 10Meg
 CIREF iref 0 1p
 
 * loads, 50 ohm to VDD and 1 pF per side

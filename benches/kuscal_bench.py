@@ -241,8 +241,8 @@ def dc_sequence(trim, w1):
 def agreement_codes():
     """MSB cell 1 and L at the reset trim and words, which every run starts from.
 
-    Measured before any calibration, because the comparator's preamp kicks
-    VBM when EN falls and conversion runs high for about 2 us after it.
+    Measured before any calibration, so every deck sees the same trim and
+    words at that point.
     """
     return ["code 0 2 agree0", "code 63 2 agree63", "code 64 3 agree64"]
 
@@ -254,26 +254,34 @@ def agreement(waves, sequence):
 
 
 def cells_from_dc(waves, sequence, trim, trim_law=None):
-    """Cell currents from the DC bench, referred to a trim scale of 1.0."""
+    """Cell currents from the DC bench, referred to a trim scale of 1.0.
+
+    Each cell is half the step that it makes in I_P - I_N, because the DNL is
+    taken on that difference and the total current moves with the outputs.
+    """
     trim_law = trim_law or TrimLaw.nominal()
     scale = trim_law.scale(trim)
-    positive = {label: output(waves, sequence, label)[0] for label in sequence.codes}
+    half = {}
+    for label in sequence.codes:
+        positive, negative = output(waves, sequence, label)
+        half[label] = (positive - negative) / 2
 
-    zero = positive["zero"]
-    ulsb = np.diff([zero] + [positive[f"ulsb{u}"] for u in range(1, 8)])
-    llsb = np.array([positive[f"llsb{b}"] - zero for b in (1, 2, 4)])
+    zero = half["zero"]
+    ulsb = np.diff([zero] + [half[f"ulsb{u}"] for u in range(1, 8)])
+    llsb = np.array([half[f"llsb{b}"] - zero for b in (1, 2, 4)])
+    caldac = np.array([half[f"caldac{bit}"] - half["msb1"] for bit in range(len(CALDAC_WEIGHTS))])
 
     # Each MSB cell from the step at its own transition plus the 63 I_u below,
-    # so the output's droop between distant codes stays out of the cell;
-    # code 63 carries w[0] = 32 and code 64j - 1 the word 0
-    lower = positive["below1"] - zero
-    msb = np.array([positive[f"msb{j}"] - positive[f"below{j}"] + lower + (zero if j == 1 else 0.0)
+    # so the output's droop between distant codes stays out of the cell.
+    # Codes 0 and 63 carry w[0] = 32, so the first step also lost the 8 I_u
+    # CALDAC cell; every other code 64j - 1 carries the word 0.
+    lower = half["below1"] - zero
+    msb = np.array([half[f"msb{j}"] - half[f"below{j}"] + lower + (caldac[5] if j == 1 else 0.0)
                     for j in range(1, MSB_COUNT + 1)])
-    caldac = np.array([positive[f"caldac{bit}"] - positive["msb1"] for bit in range(len(CALDAC_WEIGHTS))])
 
-    # Dummy and rounding cell stay on IOUTN in conversion, where every other
-    # cell's current also flows at a drooping voltage. The dummy is taken as
-    # the 1 I_u LLSB cell, its own copy, and the rounding cell as I_u/16.
+    # The dummy and the rounding cell never reach IOUTP in conversion, so the
+    # dummy is taken as the 1 I_u LLSB cell, its own copy, and the rounding
+    # cell as I_u/16
     dummy = llsb[0]
     rounding = ROUNDING_WEIGHT * llsb[0]
     if min(msb.min(), ulsb.min(), llsb.min(), caldac.min(), dummy) <= 0:

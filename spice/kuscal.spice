@@ -78,6 +78,6 @@ XCALDAC AP AN VBL VSS
 XROUTE AP AN IOUTP IOUTN CALBUS CALQ VDD VSS kuscal_route
 
 * comparator
-XCMP CALBUS SELAQ SELBQ PREQ STBQ ENQ CMP VBM VDD VSS kuscal_cmp
+XCMP CALBUS SELAQ SELBQ PREQ STBQ ENQ CMP VDD VSS kuscal_cmp
 
 .ends

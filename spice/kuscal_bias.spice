@@ -2,27 +2,36 @@
 
 .subckt kuscal_bias IREF T0 T1 T2 T3 T4 VBM VBL VDD VSS
 
-* MSB diode, 50 uA from IREF
-* W of 12.8 at the cells' L gives 125 uA per 32 um cell
-XDM IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=12.8 L=1 nf=2
-+ ad=1.856 as=1.856 pd=13.38 ps=13.38
+* reference diode, 50 uA from IREF
+* L of 4 um keeps the two mirrors below within 1.5 % over the corners'
+* drain spread
+XDR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=4 nf=4
++ ad=3.712 as=5.568 pd=27.34 ps=41.01
 
-* VBM filter
-* a triode device of a few kilohm with the decoupling below keeps cell
-* switching kickback off the diode
-XRF IREF VDD VBM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+* MSB feed, five times IREF
+* PMOS of 4 um length for the same drain spread
+XSR NM IREF VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=4 nf=20
++ ad=18.56 as=20.416 pd=133.8 ps=147.18
+XPM NM NM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=20
++ ad=29 as=31.9 pd=205.8 ps=226.38
+XPO VBM NM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=20
++ ad=29 as=31.9 pd=205.8 ps=226.38
 
-* VBM decoupling
-* with the cells' 480 um^2 of gate it holds VBM through 15 switching cells
-XCM VSS VBM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=12 nf=2
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MSB diode, 250 uA
+* W of 64 at the cells' L gives 125 uA per 32 um cell. It is drawn 0.6 %
+* wider, which centres the full scale between ss_cold and ff_hot. Its gm of
+* about 2.7 mS on 6 pF holds VBM's time constant near 2.5 ns, so a switching
+* cell's kick has died out before the next clock edge.
+XDM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 W=64.4 L=1 nf=10
++ ad=9.338 as=11.206 pd=67.3 ps=80.76
 
-* sink for the PMOS diode, about 31 uA
-* 5 % under the 8 um ratio, because its drain sits 0.35 V above the MSB
-* diode's and the LSB side came out 5 % above the MSB mean at trim 16
-XSK NP VBM VSS VSS sky130_fd_pr__nfet_01v8 W=7.6 L=1 nf=1
-+ ad=2.204 as=2.204 pd=15.78 ps=15.78
+* VBM decoupling, about 3 pF
+XCM VSS VBM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2
++ ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+* sink for the PMOS diode, about 30 uA from the reference diode
+XSK NP IREF VSS VSS sky130_fd_pr__nfet_01v8 W=15.7 L=4 nf=2
++ ad=2.277 as=4.553 pd=16.28 ps=32.56
 
 * PMOS diode, 155 units of 0.42 x 4 um
 * LVT keeps 0.2 V beyond Vdsat on every leg at ss -40 C and 1.62 V
@@ -97,6 +106,7 @@ XDL VBL VBL VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=8 nf=32
 
 * wire load
 CWVBM VBM VSS 30f
+CWNM NM VSS 20f
 CWVBL VBL VSS 30f
 CWNP NP VSS 20f
 

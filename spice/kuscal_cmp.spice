@@ -35,7 +35,7 @@ xmpb out b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15
 .ends kuscal_cmp_nor2
 
 
-.subckt kuscal_cmp CALBUS SELA SELB PRE STB EN CMP VBM VDD VSS
+.subckt kuscal_cmp CALBUS SELA SELB PRE STB EN CMP VDD VSS
 
 * integrators
 * The MIM PCell draws at most 30 x 30 um, so each integrator is 36 such
@@ -91,6 +91,26 @@ xiselboff2 SELBOFF1 SELBOFF VDD VSS kuscal_cmp_inv
 xirestoff1 GREST RESTOFF1 VDD VSS kuscal_cmp_inv
 xirestoff2 RESTOFF1 RESTOFF VDD VSS kuscal_cmp_inv
 
+* preamp bias
+* The preamp has its own diode so that EN never kicks the DAC bias. The
+* current is set by poly and tracks the poly loads, which holds the preamp
+* gain between 40 and 44 while the bias runs from 37 uA (ss) to 66 uA (ff).
+* Minimum inverter, because it only drives the switch and pulldown gates
+xien EN ENB VDD VSS kuscal_cmp_inv
+* High-Vt, because a standard pfet here leaks about 0.15 uA at ff 85 C
+* through the resistor into the pulldown. Drops 50 to 80 mV when on.
+xmbsw BIASFEED ENB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Same geometry as the second-stage loads, about 19.8 kohm for 50 uA at tt
+xrbias BIASFEED VBN VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
+* W=12.8 L=1 at 50 uA so that the tails keep 150 uA and 40 uA
+xmbias VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2
++ ad=1.856 as=3.712 pd=13.38 ps=26.76
+* Holds VBN at VSS with EN low, which turns the tails off. The tails then
+* need no source switches, and their sources match the diode's.
+xmboff VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
++ ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+
 * preamp first stage
 * The pair sees gates up to VDD, so the loads are poly resistors with about
 * 0.45 V across them. Diode-connected pfets would drop a threshold and push
@@ -99,10 +119,8 @@ xm1a D1A INTA S1 VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=16
 + ad=20.88 as=23.49 pd=148.64 ps=167.22
 xm1b D1B INTB S1 VSS sky130_fd_pr__nfet_01v8 w=144 l=2 nf=16
 + ad=20.88 as=23.49 pd=148.64 ps=167.22
-xmt1 S1 VBM T1 VSS sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=8
+xmt1 S1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=8
 + ad=5.568 as=6.96 pd=40.72 ps=50.9
-xme1 T1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4
-+ ad=4.64 as=6.96 pd=33.16 ps=49.74
 xr1a VDD D1A VSS sky130_fd_pr__res_high_po w=2.85 l=50.33
 xr1b VDD D1B VSS sky130_fd_pr__res_high_po w=2.85 l=50.33
 
@@ -111,10 +129,8 @@ xm2a D2A D1A S2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 xm2b D2B D1B S2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
-xmt2 S2 VBM T2 VSS sky130_fd_pr__nfet_01v8 w=10.24 l=1 nf=2
+xmt2 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10.24 l=1 nf=2
 + ad=1.485 as=2.97 pd=10.82 ps=21.64
-xme2 T2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2
-+ ad=1.16 as=2.32 pd=8.58 ps=17.16
 xr2a VDD D2A VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 xr2b VDD D2B VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
 
@@ -170,6 +186,6 @@ cwstb STB VSS 10f
 cwla LA VSS 3f
 cwlb LB VSS 3f
 cwcmp CMP VSS 20f
-cwvbm VBM VSS 20f
+cwvbn VBN VSS 20f
 
 .ends kuscal_cmp

@@ -3,11 +3,8 @@ kuscal_cmp preamp noise
 .include corner.spice
 .include ../../spice/kuscal_cmp.spice
 
-* supply and bias
+* supply
 vdd vdd 0 {vdd}
-ibias vdd vbm 50u
-xbias vbm vbm 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2
-+ ad=1.856 as=3.712 pd=13.38 ps=26.76
 
 * block with the bus idle and the latch in reset
 rpre 0 pre 100
@@ -16,7 +13,7 @@ rselb 0 selb 100
 rstb 0 stb 100
 ren vdd en 100
 cdac calbus 0 500f
-xdut calbus sela selb pre stb en cmp vbm vdd 0 kuscal_cmp
+xdut calbus sela selb pre stb en cmp vdd 0 kuscal_cmp
 
 * integrator probes
 * The sources tie straight onto the block's own INTA and INTB nodes, which
@@ -29,6 +26,12 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
+
+* report the preamp's own bias
+let bias_v = v(xdut.vbn)
+let bias_ua = 1e6*@r.xdut.xrbias.rbody[i]
+echo "bias_v = $&bias_v"
+echo "bias_ua = $&bias_ua"
 set count = 0
 
 * The noise analysis leaves two plots per run, the spectra and then the

@@ -7,11 +7,8 @@ kuscal_cmp offset over mismatch seeds
 .param tr=100p
 .param ia=100u ib={ia-2u} ramp=1.3u
 
-* supply and bias
+* supply
 vdd vdd 0 {vdd}
-ibias vdd vbm 50u
-xbias vbm vbm 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2
-+ ad=1.856 as=3.712 pd=13.38 ps=26.76
 
 * control sequence
 * Window B stays open after its 15 cycles. A small current then walks INTB
@@ -30,7 +27,7 @@ cdac calbus 0 500f
 iba calbus 0 pwl(0 0 10n 0 {10n+tr} {ia} 160n {ia} {160n+tr} 0)
 ibb calbus 0 pwl(0 0 170n 0 {170n+tr} {ib} 320n {ib} {320n+tr} {ramp})
 cload cmp 0 20f
-xdut calbus sela selb pre stb en cmp vbm vdd 0 kuscal_cmp
+xdut calbus sela selb pre stb en cmp vdd 0 kuscal_cmp
 
 .ic v(xdut.q)={vdd} v(xdut.qn)=0
 

@@ -7,11 +7,8 @@ kuscal_cmp block testbench
 .param tr=100p
 .param full=156u low=10u small=0.2u large=1u
 
-* supply and bias
+* supply
 vdd vdd 0 {vdd}
-ibias vdd vbm 50u
-xbias vbm vbm 0 0 sky130_fd_pr__nfet_01v8 w=12.8 l=1 nf=2
-+ ad=1.856 as=3.712 pd=13.38 ps=26.76
 
 * control sequence
 * Every 340 ns: PRE for one cycle, window A for 15 cycles, one idle cycle,
@@ -26,7 +23,7 @@ vdis dis_drive 0 0
 * one block with its own drivers, DAC current and supply probe
 * The first comparison has I_A - I_B = +delta and the second -delta, so CMP
 * must toggle twice.
-.subckt bench_block en_drive pre_drive sela_drive selb_drive stb_drive vdd vbm
+.subckt bench_block en_drive pre_drive sela_drive selb_drive stb_drive vdd
 + base=156u delta=0.2u
 rpre pre_drive pre 100
 rsela sela_drive sela 100
@@ -40,18 +37,18 @@ ia calbus 0 pwl(0 0 10n 0 {10n+tr} {base} 160n {base} {160n+tr} 0
 ib calbus 0 pwl(0 0 170n 0 {170n+tr} {base-delta} 320n {base-delta} {320n+tr} 0
 + 510n 0 {510n+tr} {base+delta} 660n {base+delta} {660n+tr} 0)
 cload cmp 0 20f
-xdut calbus sela selb pre stb en cmp vbm vdd_block 0 kuscal_cmp
+xdut calbus sela selb pre stb en cmp vdd_block 0 kuscal_cmp
 .ends bench_block
 
-xi156_d0u2 en_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_block
+xi156_d0u2 en_drive pre_drive sela_drive selb_drive stb_drive vdd bench_block
 + base={full} delta={small}
-xi156_d1u en_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_block
+xi156_d1u en_drive pre_drive sela_drive selb_drive stb_drive vdd bench_block
 + base={full} delta={large}
-xi10_d0u2 en_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_block
+xi10_d0u2 en_drive pre_drive sela_drive selb_drive stb_drive vdd bench_block
 + base={low} delta={small}
-xi10_d1u en_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_block
+xi10_d1u en_drive pre_drive sela_drive selb_drive stb_drive vdd bench_block
 + base={low} delta={large}
-xdisabled dis_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_block
+xdisabled dis_drive pre_drive sela_drive selb_drive stb_drive vdd bench_block
 + base={full} delta={large}
 
 * start state
@@ -66,6 +63,7 @@ xdisabled dis_drive pre_drive sela_drive selb_drive stb_drive vdd vbm bench_bloc
 
 .control
 set num_threads=1
+save all @r.xi156_d0u2.xdut.xrbias.rbody[i]
 echo "progress: transient of 680 ns with five blocks"
 tran 0.5n 680n
 let half = v(vdd)[0]/2
@@ -127,5 +125,16 @@ let supply_ua_en1 = 1e6*m_on
 let supply_na_en0 = 1e9*m_off
 echo "supply_ua_en1 = $&supply_ua_en1"
 echo "supply_na_en0 = $&supply_na_en0"
+
+* preamp bias in the same cycle
+meas tran m_bias_v avg v(xi156_d0u2.xdut.vbn) from=163n to=168n
+meas tran m_bias_i avg @r.xi156_d0u2.xdut.xrbias.rbody[i] from=163n to=168n
+meas tran m_bias_off avg v(xdisabled.xdut.vbn) from=163n to=168n
+let bias_v_en1 = m_bias_v
+let bias_ua_en1 = 1e6*m_bias_i
+let bias_mv_en0 = 1e3*m_bias_off
+echo "bias_v_en1 = $&bias_v_en1"
+echo "bias_ua_en1 = $&bias_ua_en1"
+echo "bias_mv_en0 = $&bias_mv_en0"
 .endc
 .end

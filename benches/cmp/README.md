@@ -2,6 +2,8 @@
 
 The calibration comparator `kuscal_cmp` (in `spice/kuscal_cmp.spice`) decides which of two current windows on CALBUS pulled more charge. During window A the DAC current is integrated on INTA, and during window B it is integrated on INTB. Each integrator is a 65 pF MIM capacitor precharged to VDD. A two-stage resistively loaded preamp amplifies v(INTA) - v(INTB), a StrongARM latch decides on the rising edge of STB, and a set-reset latch holds CMP until the next decision.
 
+The preamp makes its own bias and shares no node with the DAC bias, so EN never disturbs the DAC. A 50 uA nfet diode (W=12.8 L=1) is fed from VDD through a 19.8 kohm poly resistor and a pfet switch, and it sets the tails to 150 uA and 40 uA at tt. Because the current is set by poly, it tracks the poly loads of the preamp. It runs from 37 uA at ss to 66 uA at ff while the preamp gain stays between 40 and 44. With EN low the switch is open and a pulldown holds the diode gate at VSS, which turns the tails off.
+
 ## Ports
 
 | Port | Direction | Function |
@@ -11,9 +13,8 @@ The calibration comparator `kuscal_cmp` (in `spice/kuscal_cmp.spice`) decides wh
 | SELB | in | While high, CALBUS is connected to INTB. |
 | PRE | in | While high, INTA and INTB are precharged to VDD. |
 | STB | in | The latch resets while STB is low and decides on its rising edge. |
-| EN | in | Enables the preamp. With EN low the block draws no bias current. |
+| EN | in | Enables the preamp and its bias. With EN low the block draws no bias current. |
 | CMP | out | 1 when v(INTA) < v(INTB), which means window A integrated more charge. |
-| VBM | in | Gate of the 50 uA nfet diode (W=12.8 L=1) that biases the preamp. |
 | VDD, VSS | supply | 1.8 V nominal. |
 
 When SELA and SELB are both low, CALBUS is held at VDD, so every window starts with CALBUS at the integrator voltage. The bus switches are break-before-make. A switch closes only after the switches that could conflict with it have opened, so the DAC current never flows from VDD while a window is open.
@@ -51,7 +52,7 @@ The corners are tt at 1.8 V and 27 C, ss at 1.62 V and -40 C with high resistor 
 
 ### Transient testbench
 
-Every block gets its own 100 ohm control drivers with 100 ps edges, its own DAC current source, 500 fF of DAC capacitance on CALBUS and its own supply probe. VBM comes from a real nfet diode fed with 50 uA. Each block runs two steps. In the first step I_A - I_B is +delta, and in the second it is -delta, so CMP must toggle twice. INTA starts 0.42 V below INTB, so the first PRE cycle must remove a full-scale difference.
+Every block gets its own 100 ohm control drivers with 100 ps edges, its own DAC current source, 500 fF of DAC capacitance on CALBUS and its own supply probe. Each block runs two steps. In the first step I_A - I_B is +delta, and in the second it is -delta, so CMP must toggle twice. INTA starts 0.42 V below INTB, so the first PRE cycle must remove a full-scale difference.
 
 | Block | I_A | delta |
 | --- | --- | --- |
@@ -67,7 +68,7 @@ The offset deck opens window A with 100 uA and then leaves window B open. After 
 
 ### Noise testbench
 
-The noise deck ties voltage sources directly onto the internal INTA and INTB nodes and runs a noise analysis from 1 kHz to 10 GHz at three integrator levels. The input noise is the integrated output noise divided by the DC gain, so it is the noise that the latch sees when it samples. The noise of the StrongARM latch itself is not included. Divided by the preamp gain, it is expected to be small.
+The noise deck first reports the bias node voltage and current at the operating point. It then ties voltage sources directly onto the internal INTA and INTB nodes and runs a noise analysis from 1 kHz to 10 GHz at three integrator levels. The input noise is the integrated output noise divided by the DC gain, so it is the noise that the latch sees when it samples. The noise of the StrongARM latch itself is not included. Divided by the preamp gain, it is expected to be small.
 
 ## Checks
 
@@ -85,20 +86,22 @@ The noise deck ties voltage sources directly onto the internal INTA and INTB nod
 
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
-| INTA drop at 156 uA (V) | 0.343 | 0.308 | 0.385 |
-| Bus switch drop at 156 uA (mV) | 11.3 | 25.9 | 8.7 |
-| Precharge residual from 0.42 V (uV) | 0.3 | 15.9 | 0.0 |
+| INTA drop at 156 uA (V) | 0.343 | 0.307 | 0.387 |
+| Bus switch drop at 156 uA (mV) | 11.3 | 25.8 | 8.7 |
+| Precharge residual from 0.42 V (uV) | 0.6 | 8.3 | 0.4 |
 | Precharge current peak (mA) | 32 | 20 | 39 |
 | Decisions right | 8 of 8 | 8 of 8 | 8 of 8 |
-| Input at STB for 0.2 uA (mV) | 0.43 to 0.45 | 0.39 to 0.41 | 0.49 to 0.50 |
-| Worst resolve time (ns) | 0.43 | 0.62 | 0.35 |
-| Preamp DC gain | 40 | 61 | 27 |
-| Preamp bandwidth (MHz) | 150 | 122 | 200 |
-| Preamp movement before STB (uV) | 0.9 | 4.9 | 0.1 |
-| Input noise (uV rms) | 110 | 78 | 150 |
-| Supply current with EN high (uA) | 182 | 178 | 186 |
-| Supply current with EN low (nA) | 6 | 1 | 1400 |
+| Input at STB for 0.2 uA (mV) | 0.44 to 0.45 | 0.39 to 0.40 | 0.49 to 0.51 |
+| Worst resolve time (ns) | 0.43 | 0.64 | 0.35 |
+| Preamp DC gain | 44 | 44 | 41 |
+| Preamp bandwidth (MHz) | 150 | 130 | 179 |
+| Preamp movement before STB (uV) | 0.9 | 4.4 | 0.5 |
+| Input noise (uV rms) | 107 | 88 | 127 |
+| Bias node voltage with EN high (V) | 0.752 | 0.769 | 0.745 |
+| Bias current with EN high (uA) | 50.5 | 37.0 | 65.9 |
+| Supply current with EN high (uA) | 243 | 177 | 318 |
+| Supply current with EN low (nA) | 6 | 4 | 1400 |
 
-The offset over seeds 1 to 20 at tt has a mean of 0.08 mV and a sigma of 0.44 mV, which is 1.31 mV at 3 sigma. With 20 seeds the sigma itself is known only to about 16 percent.
+The offset over seeds 1 to 20 at tt has a mean of 0.18 mV and a sigma of 0.47 mV, which is 1.42 mV at 3 sigma. With 20 seeds the sigma itself is known only to about 16 percent.
 
 Note that the supply current with EN low at ff is subthreshold leakage of the control logic, not bias current. Also note that the switches and the preamp input pair add about 3 pF to each integrator, so the effective integrator is about 68 pF at tt.

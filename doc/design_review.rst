@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by working concrete cases th
 and recomputing its budgets against the specification. Each row below gives the failing
 case, its severity, the fix that the design now carries and the test or run that covers
 it. Rows R14 and R15 come from the model of the searches, which was written after the
-review, and R16 from the first transistor runs of the whole DAC.
+review, R16 from the first transistor runs of the whole DAC, and R17 to R28 from a
+review of those runs.
 
 .. list-table::
    :header-rows: 1
@@ -121,12 +122,99 @@ review, and R16 from the first transistor runs of the whole DAC.
        0.24 of a trim step (``rtl/kuscal_pattern.sv`` and the model's ``search_trim``).
      - model test ``test_trim_within_three_quarter_step``; logic bench window check
    * - R16
-     - The comparator preamp's tail devices sit on VBM with their enable switch at the
-       source, so EN rising or falling moves VBM by about 9 mV for about 1 us. At tt,
+     - The comparator preamp's tail devices sat on VBM with their enable switch at the
+       source, so EN rising or falling moved VBM by about 9 mV for about 1 us. At tt,
        sample 1, the transistors' trim ended 4 codes below the model's and the words
        clamped at 0 from code 7 (calibrated DNL 1.16 LSB).
      - serious
-     - Not fixed yet: the preamp needs a bias isolated from VBM and VBM needs a lower
-       filter resistance and more decoupling. Listed in signoff/pending (bias-kick).
-     - the dnl_cal_typ and dnl_cal rows; the deck agreement check now runs before any
-       calibration
+     - The preamp takes its tail from its own diode, fed through a poly resistor and a
+       switch that EN closes, and no node of kuscal_cmp touches VBM or VBL.
+     - the dnl_cal_typ and dnl_cal rows; the comparator's own decks under benches/cmp
+   * - R17
+     - VBM sat behind a triode filter of tens of kilohm with a 0.4 us time constant, so
+       every charge put on it recovered over microseconds and the first trim comparisons
+       ran 3.5 mV low.
+     - serious
+     - The filter device is gone. VBM comes from a 250 uA diode, five times IREF through
+       4 um mirrors, with about 3 pF of decoupling (time constant near 2.5 ns), and it
+       feeds the MSB cells alone.
+     - the dnl_cal_typ and dnl_cal rows; the rows on VBM and VBL at EN's edges are not
+       built yet (signoff/pending, bias-rows)
+   * - R18
+     - Every code change kicked VBM by 20 to 50 uV and VBL by about 30 uV, which recovered
+       over hundreds of nanoseconds, so the output moved by 5 uA between the first and
+       second cycle after an MSB transition.
+     - serious
+     - The stiff VBM of R17. In a probe run at tt, seed 1, the output in the second cycle
+       after codes 63 to 64, 511 to 512 and 0 to 1023 lies within 0.005 LSB of its value
+       20 cycles later.
+     - not yet covered by a row of the sign-off (signoff/pending, bias-rows)
+   * - R19
+     - The model built its cells from I_P alone while the DNL is on I_P - I_N, so it
+       missed the differential steps by up to 0.29 LSB.
+     - serious
+     - Each model cell is half the step it makes in I_P - I_N in the DC run
+       (``cells_from_dc`` in ``benches/kuscal_bench.py``).
+     - the model_gap row at every corner
+   * - R20
+     - A mis-trim of 2 to 4 codes on transistors was only printed, and the model's words
+       absorbed it.
+     - serious
+     - Not fixed yet. The DC run must measure the rounding cell and the trim steps on both
+       sides of the stored trim, and the dnl command must hold the transistors' trim and
+       code-1 word to the ideal values of the same currents.
+     - not yet covered (signoff/pending, trim-rows)
+   * - R21
+     - One dnl run costs about 75 minutes with the cores shared, so CI cannot meet its
+       30-minute aim.
+     - serious
+     - CI's budget is 100 minutes on 8 cores. The aim is stated as missed in the README.
+     - the CI time in the README
+   * - R22
+     - The CALDAC's two smallest cells use 0.5 um and 1 um wide devices, which run 20 %
+       and 11 % weak.
+     - minor
+     - Not fixed yet. Every CALDAC cell is to be built of the 2 um unit finger.
+     - not yet covered (signoff/pending, caldac-fingers)
+   * - R23
+     - The comparator's decks carry their own runner and corner table, and the 2 mV offset
+       budget is held by no row.
+     - minor
+     - Not fixed yet. The decks are to become benches of the sign-off with rows of the
+       project's own.
+     - not yet covered (signoff/pending, cmp-rows)
+   * - R24
+     - A 50 uA diode cannot hold VBM at 10 ns with any decoupling, and the step bench
+       compares each point with the same phase three periods later, which cannot see a
+       slow tail.
+     - serious
+     - VBM from the 250 uA diode of R17. The step bench still compares three periods
+       later.
+     - not yet covered (signoff/pending, settling-reference)
+   * - R25
+     - The comparator matches cells with their drains 0.1 to 0.15 V lower than in
+       conversion, and a cell output resistance near 180 kohm puts the chip's own words
+       0.24 to 0.37 LSB off.
+     - serious
+     - Not fixed yet. The MSB cell's DC output resistance is not yet measured against its
+       1.3 Mohm budget.
+     - not yet covered (signoff/pending, cell-output-resistance)
+   * - R26
+     - Long holds and extra DC codes in the dnl chain push CI past its budget.
+     - serious
+     - Not fixed yet: dnl_raw still comes from the step deck.
+     - the CI time in the README
+   * - R27
+     - VBL carries about 9 pF of gates, so a 10 ns time constant would need a diode of
+       0.3 to 0.5 mA.
+     - serious
+     - VBL keeps its 62.5 uA diode. A probe run at tt, seed 1, shows VBL settling with a
+       time constant near 20 ns after the calibration's first edge, inside its 35 ns.
+     - the dnl rows; not yet covered by a row of its own (signoff/pending, bias-rows)
+   * - R28
+     - The trim's stored result spans -0.70 to +0.80 step, so a fixed +-0.75 bound would
+       reject a correct trim, and IREF leakage into a real source moves full scale.
+     - minor
+     - The bench's IREF has 10 Mohm of source resistance. The trim and word bounds come
+       with R20.
+     - the fs_current row; the bounds are not yet covered (signoff/pending, trim-rows)

@@ -29,72 +29,76 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 | kuscal_array | spice/kuscal_array.spice | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an NMOS switch pair to AP and AN |
 | kuscal_latch | spice/kuscal_latch.spice | latch open while its clock pin is high, cross-coupled keeper and skewed switch drivers |
 | kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u and the I_u/16 rounding cell, on VBL |
-| kuscal_bias | spice/kuscal_bias.spice | MSB diode from IREF, VBM filter, LVT PMOS feed of the LSB diode with five steered trim legs |
+| kuscal_bias | spice/kuscal_bias.spice | reference diode on IREF, a 250 uA MSB diode fed five times IREF through 4 um mirrors and decoupled, LVT PMOS feed of the LSB diode with five steered trim legs |
 | kuscal_route | spice/kuscal_route.spice | PMOS output switches, and the calibration path from AP to CALBUS and from AN to VDD |
-| kuscal_cmp | spice/kuscal_cmp.spice | two 65 pF MIM integrators, their switches, preamp, StrongARM latch and SR latch |
+| kuscal_cmp | spice/kuscal_cmp.spice | two 65 pF MIM integrators, their switches, a preamp with its own bias that EN switches, StrongARM latch and SR latch |
 | kuscal | spice/kuscal.spice | the top, which wires the blocks and the clock buffer |
 | kuscal_ctrl | rtl/ | code register, decoders, register file, load and read-back port, calibration sequencer |
 
 ## Results
 
 No block is drawn yet, so every figure below comes from the schematic, with every MOS
-carrying its junction areas and the estimated wire loads. Each comes from the CI run of
-`signoff run signoff/kuscal.toml` on commit c39c7db, with the bench named in the last
-column. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
-low). Samples 1 and 2 are the seeded mismatch draws.
+carrying its junction areas and the estimated wire loads. Every figure comes from runs on
+commit f5a1ef9: the dnl and tone benches from `signoff sim signoff/kuscal.toml dnl tone
+-j 8`, the dc bench from `signoff sim signoff/kuscal.toml dc` and the step bench from
+`signoff sim signoff/kuscal.toml step`. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Samples 1 and
+2 are the seeded mismatch draws.
 
 | row | specification | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 1.163 and 0.303 LSB; ss_cold 0.430 and 0.460 LSB; ff_hot 0.367 and 0.295 LSB | schematic, dnl bench; missed at tt sample 1, listed in signoff/pending |
-| dnl_raw | printed | tt 1.288 and 1.429 LSB; ss_cold 1.277 and 1.241 LSB; ff_hot 0.747 and 0.893 LSB | schematic, dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | tt 0.195 and 0.313 LSB; ss_cold 0.227 and 0.368 LSB; ff_hot 0.235 and 0.299 LSB | model and schematic, dnl bench; missed, listed in signoff/pending |
-| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 68.7 dBc; ss_cold 64.1 dBc; ff_hot 62.4 dBc | schematic, tone bench |
-| power | <= 9 mW at tt | 4.05 mW at tt | schematic, tone bench |
-| fs_current | 2 mA +- 5 % | tt 2.008 mA; ss_cold 1.971 mA; ff_hot 2.036 mA | schematic, dc bench |
-| settling | <= 7 ns on the extracted core | 1.02 ns at ss_cold -40 C, 0.92 ns at 85 C | schematic, step bench; met on the schematic only, listed in signoff/pending until the core is extracted |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.184 and 0.146 LSB; ss_cold 0.148 and 0.307 LSB; ff_hot 0.182 and 0.188 LSB | schematic, dnl bench |
+| dnl_raw | printed | tt 0.966 and 1.054 LSB; ss_cold 1.179 and 1.124 LSB; ff_hot 0.832 and 0.841 LSB | schematic, dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | tt 0.005 and 0.008 LSB; ss_cold 0.004 and 0.009 LSB; ff_hot 0.010 and 0.012 LSB | model and schematic, dnl bench |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 68.0 dBc; ss_cold 68.9 dBc; ff_hot 67.7 dBc | schematic, tone bench |
+| power | <= 9 mW at tt | 4.98 mW at tt | schematic, tone bench |
+| fs_current | 2 mA +- 5 % | tt 2.010 mA; ss_cold 1.934 mA; ff_hot 2.070 mA | schematic, dc bench |
+| settling | <= 7 ns on the extracted core | 1.20 ns at ss_cold -40 C, 0.98 ns at 85 C | schematic, step bench; met on the schematic only, listed in signoff/pending until the core is extracted |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus), CI run of commit c39c7db; the logic has not changed since |
 | inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
 | flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
+
+The transistors' trim and code-1 word agree with the model's own search on the DC
+currents of the same die within one code: trims 14 and 10 at tt (model 14 and 10), 10 and
+5 at ss_cold (model 9 and 5), 18 and 14 at ff_hot (model 18 and 13), with cal_clip 0 in
+every run.
 
 The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
 Liberty), against a budget of 1,500.
 
-A whole CI run (`.ci/run` on a clean clone of commit c39c7db, with an empty HOME) took
-82 minutes on the 8-core machine, against an aim of 30 minutes. The six dnl runs
-dominate it. Each is about 1,370
-clock cycles of the whole DAC on transistors, single-threaded, and took 75 minutes at tt
-sample 1 (3,218 s, 698 s and 602 s for its three decks) with the other runs sharing the cores (doc/design_notes.md, "dnl run time").
+In the run named above, with the six dnl runs and the three tone runs sharing the 8 cores,
+the dnl run at tt, sample 1, took 57 minutes (2,662 s for the calibration deck of 1,010
+cycles, 365 s for the DC deck of 176 cycles and 385 s for the step deck of 190 cycles).
+The whole CI run of the previous landing (`.ci/run` on commit faac9c2) took 79 minutes
+(4,726 s) on the 8-core machine, against an aim of 30 minutes. The six dnl runs set that time, because
+each is about 1,380 clock cycles of the whole DAC on transistors in one ngspice thread
+(doc/design_notes.md, "dnl run time").
 
 ## Linearity before and after calibration
 
 The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 1, from
-the dnl bench in the CI run named above, with every word at its centre (raw), with the
+the dnl bench in the run named above, with every word at its centre (raw), with the
 transistors' trim and code-1 word and the model's words 2 to 15 (calibrated), and the
-model's own figure for the calibrated words. The figures are from the schematic.
+model's own figure for the calibrated words. The figures are from the schematic. The
+stored words were 32 35 34 38 38 39 37 39 38 39 39 38 35 36 34 31.
 
 | transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
 |---|---|---|---|
-| 1 | +0.741 | -0.076 | -0.194 |
-| 2 | +1.064 | -0.468 | -0.273 |
-| 3 | +1.276 | -0.147 | -0.008 |
-| 4 | +0.797 | -0.203 | -0.145 |
-| 5 | +0.933 | -0.043 | +0.013 |
-| 6 | +0.632 | -0.343 | -0.167 |
-| 7 | +1.201 | +0.011 | +0.123 |
-| 8 | +0.604 | +0.621 | +0.554 |
-| 9 | -0.283 | -0.053 | -0.014 |
-| 10 | +1.288 | +1.093 | +1.039 |
-| 11 | +0.327 | +0.345 | +0.490 |
-| 12 | +1.138 | +1.162 | +1.191 |
-| 13 | +0.532 | +0.552 | +0.534 |
-| 14 | +0.645 | +0.666 | +0.697 |
-| 15 | +0.582 | +0.610 | +0.444 |
-
-In this sample the transistors' trim search ended at 18 against the model's 22, so the
-words walked down about 4 steps a code and clamped at 0 from code 7 (words 32 29 23 17 13
-9 5 0 0 1 0 0 0 0 0 0). Transitions 8 to 15 are therefore left uncalibrated, and the row
-stands in signoff/pending with this cause.
+| 1 | -0.586 | +0.081 | +0.081 |
+| 2 | +0.247 | +0.029 | +0.027 |
+| 3 | -0.965 | +0.052 | +0.051 |
+| 4 | +0.019 | +0.019 | +0.020 |
+| 5 | -0.389 | -0.170 | -0.166 |
+| 6 | +0.349 | -0.097 | -0.095 |
+| 7 | -0.578 | -0.131 | -0.132 |
+| 8 | +0.145 | -0.073 | -0.076 |
+| 9 | -0.258 | -0.039 | -0.036 |
+| 10 | -0.073 | -0.072 | -0.073 |
+| 11 | +0.295 | +0.077 | +0.073 |
+| 12 | +0.834 | +0.036 | +0.041 |
+| 13 | -0.304 | +0.049 | +0.044 |
+| 14 | +0.535 | -0.035 | -0.035 |
+| 15 | +0.567 | -0.183 | -0.187 |
 
 ## Set-up
 

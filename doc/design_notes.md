@@ -7,9 +7,10 @@ the model), in the run that the note names.
 ## IREF reached no device
 
 The first conversion run gave 0.1 nA at both outputs. The IREF port of kuscal_bias was
-connected to nothing inside the block, so VBM sat at 0 V. The MSB diode now sits on IREF,
-and a triode NMOS of a few kilohm joins IREF to VBM, which with the VBM decoupling keeps
-cell kickback off the diode.
+connected to nothing inside the block, so VBM sat at 0 V. The MSB diode was put on IREF,
+with a triode NMOS of a few kilohm from IREF to VBM as a filter. That filter later turned
+out to hold every kick on VBM for microseconds, and it is gone (see "VBM kicked by the
+comparator enable").
 
 ## Transient run too slow
 
@@ -57,7 +58,9 @@ The first tone run at tt put L at 1.058 of 64 I_u against an MSB mean of 1.005 a
 16, so the model's trim search ended at code 0 with cal_clip set. The sink that feeds the
 PMOS diode sits with its drain near 1.1 V, 0.35 V above the MSB diode's, and with the
 PMOS legs' own drain difference the LSB feed ran 5 % high. The sink was narrowed from
-8 um to 7.6 um, which puts L at the MSB mean near the middle of the trim range.
+8 um to 7.6 um, which put L at the MSB mean near the middle of the trim range. With the
+stiff VBM the sink moved to the 4 um reference diode, where the drain difference costs
+less, and it is 15.7 um wide.
 
 ## Output droop in the DC cell currents
 
@@ -73,13 +76,55 @@ copy in the LLSB.
 ## VBM kicked by the comparator enable
 
 The first full run failed its agreement check at every corner: MSB cell 1 and L read 4 to
-6 % higher just after the calibration than in the DC run. The preamp's tail devices sit
-on VBM with their enable switch at the source, and when EN rises or falls the tail's
-gate-source charge moves VBM by about 9 mV, which recovers through the VBM filter with a
-time constant of about 0.4 us. The agreement codes now run at the start of every deck,
-before any calibration. The kick itself is still in the design and is listed in
-signoff/pending: the first trim trials see VBM low, and conversion right after a
-calibration runs high until VBM recovers.
+6 % higher just after the calibration than in the DC run. The preamp's tail devices sat
+on VBM with their enable switch at the source, and when EN rose or fell the tail's
+gate-source charge moved VBM by about 9 mV. VBM sat behind a triode filter device of tens
+of kilohm, so the kick recovered with a time constant of about 0.4 us. The agreement codes
+were moved to the start of every deck, before any calibration, and they stay there.
+
+The cause is now removed in two places. The preamp makes its own bias from a diode fed
+through a poly resistor and a switch that EN closes, so no node of kuscal_cmp touches VBM.
+VBM comes from a 250 uA diode (five times IREF through an NMOS and a PMOS mirror of 4 um
+length) with about 3 pF of decoupling and no series device, so its time constant is about
+2.5 ns. A probe run of the whole DAC at tt with seeded mismatch (seed 1, a short deck
+outside the committed benches that ran the calibration's first 55 cycles) shows the
+result. VBM still dips by 9.9 mV for about 1 ns at the clock edge where CAL and EN rise,
+but its mean over the next clock period is 8 uV off and over the period after that
+0.1 uV. VBL moves by 44 uV in the second period and
+decays with a time constant of about 20 ns, so it is within 0.1 uV when the trim's first
+comparison opens 16 cycles later.
+
+## Words clamped at tt, sample 1
+
+In the CI run of commit c39c7db the transistors' trim search at tt, sample 1, ended at
+code 18 where the model, given the DC currents of the same die, chose 22. L was then
+about 0.8 I_u below the MSB mean, every word fell about 4 steps below the one before,
+and from code 7 on the words clamped at 0, which left calibrated DNL of 1.16 LSB. VBM
+was still 3.5 mV low from the EN kick when the first trim comparisons ran, 160 ns after
+EN rose. The quiet bias of the note above is the fix. In the dnl run of commit f5a1ef9 at
+tt, sample 1, the transistors' trim ended at 14 where the model's own search on the DC
+currents also chose 14, every word stayed between 31 and 39, and calibrated DNL was
+0.18 LSB.
+
+## Model cells from one output
+
+The model built every cell from I_P alone, while the DNL is taken on I_P - I_N. The
+total current changes across an MSB transition, with the bias kicks and by 4 to 5 uA
+between mid-scale and the ends because the output voltages move, so the P-only cells
+missed the differential steps by up to 0.29 LSB at tt, sample 2, and model_gap read 0.19
+to 0.37 LSB. Each cell is now half the step that it makes in I_P - I_N in the DC run.
+
+## Full-scale spread from the VBM feed
+
+The first stiff VBM used mirrors of 2 um length and put the full scale at 1.903 mA at
+ss_cold and 2.085 mA at ff_hot (dc bench), against 1.971 and 2.036 mA with the single
+50 uA diode. The NMOS mirror's output drain follows VDD less a PMOS gate-source voltage
+and the PMOS mirror's output drain follows VDD less VBM, so both errors grow with VDD and
+add to the diode-to-cell drain error. The reference diode, the NMOS mirror and the PMOS
+mirror are now 4 um long, and the MSB diode is drawn 0.6 % wider to centre the spread.
+The dc bench on commit f5a1ef9 then gives 2.010 mA at tt, 1.934 mA at ss_cold and
+2.070 mA at ff_hot. A
+cascode would remove most of the rest but leaves too little headroom at 1.62 V.
 
 ## dnl run time
 
@@ -96,17 +141,11 @@ its step after the clock source's breakpoints and the 39 latches switch. A clock
 sine through kit inverters, without breakpoints, took more time points, not fewer, and
 reltol 3e-3 moved held-code currents by up to 0.46 uA, so neither was kept.
 
-## Words clamped at tt, sample 1
-
-In the CI run of commit c39c7db the transistors' trim search at tt, sample 1, ended at
-code 18 where the model, given the DC currents of the same die, chose 22. L was then
-about 0.8 I_u below the MSB mean, every word fell about 4 steps below the one before,
-and from code 7 on the words clamped at 0, which left calibrated DNL of 1.16 LSB. A probe
-run showed VBM 9 mV low just after EN rises, recovering over about 1 us, while the first
-trim trials run 160 ns after EN rises; that kick is the most likely cause and is not
-fixed yet. The planned fix isolates the preamp's bias from VBM and makes VBM stiffer
-(a lower filter resistance and more decoupling), so that the kick settles within the 16
-cycles before each trim comparison.
+With the stiff VBM (commit f5a1ef9, `signoff sim signoff/kuscal.toml dnl tone -j 8`, the
+six dnl runs and three tone runs sharing the 8 cores), the dnl run at tt, sample 1, took
+57 minutes: 2,662 s for the calibration deck of 1,010 cycles (2.6 s a cycle), 365 s for
+the DC deck of 176 cycles and 385 s for the step deck of 190 cycles. No dnl run was timed
+alone on an idle core in this round.
 
 ## Measurement window on the next load
 

@@ -38,10 +38,11 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 ## Results
 
 No block is drawn yet, so every figure below comes from the schematic, with every MOS
-carrying its junction areas and the estimated wire loads. Every figure comes from runs on
-commit f5a1ef9: the dnl and tone benches from `signoff sim signoff/kuscal.toml dnl tone
--j 8`, the dc bench from `signoff sim signoff/kuscal.toml dc` and the step bench from
-`signoff sim signoff/kuscal.toml step`. The corners are tt (1.8 V, 27 C), ss_cold (ss,
+carrying its junction areas and the estimated wire loads. Every figure comes from the CI
+run of commit 3637fee (`.ci/run` on a clean clone with an empty HOME, which runs `signoff
+run signoff/kuscal.toml`), with the bench named in the last column. Runs of the same
+benches with `signoff sim` on commit f5a1ef9, which holds the same circuits, gave the same
+figures to the last digit. The corners are tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Samples 1 and
 2 are the seeded mismatch draws.
 
@@ -54,7 +55,7 @@ commit f5a1ef9: the dnl and tone benches from `signoff sim signoff/kuscal.toml d
 | power | <= 9 mW at tt | 4.98 mW at tt | schematic, tone bench |
 | fs_current | 2 mA +- 5 % | tt 2.010 mA; ss_cold 1.934 mA; ff_hot 2.070 mA | schematic, dc bench |
 | settling | <= 7 ns on the extracted core | 1.20 ns at ss_cold -40 C, 0.98 ns at 85 C | schematic, step bench; met on the schematic only, listed in signoff/pending until the core is extracted |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus), CI run of commit c39c7db; the logic has not changed since |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
 | flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
 
@@ -66,13 +67,13 @@ every run.
 The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
 Liberty), against a budget of 1,500.
 
-In the run named above, with the six dnl runs and the three tone runs sharing the 8 cores,
-the dnl run at tt, sample 1, took 57 minutes (2,662 s for the calibration deck of 1,010
-cycles, 365 s for the DC deck of 176 cycles and 385 s for the step deck of 190 cycles).
-The whole CI run of the previous landing (`.ci/run` on commit faac9c2) took 79 minutes
-(4,726 s) on the 8-core machine, against an aim of 30 minutes. The six dnl runs set that time, because
-each is about 1,380 clock cycles of the whole DAC on transistors in one ngspice thread
-(doc/design_notes.md, "dnl run time").
+The whole CI run named above took 67 minutes (4,035 s) on the 8-core machine, against an
+aim of 30 minutes, and `signoff run` took 3,923 s of it. The six dnl runs set that time,
+because each is about 1,380 clock cycles of the whole DAC on transistors in one ngspice
+thread. With the six dnl runs and the three tone runs sharing the cores, the dnl run at
+tt, sample 1, took 62 minutes (2,724 s for the calibration deck of 1,010 cycles, 518 s for
+the DC deck of 176 cycles and 505 s for the step deck of 190 cycles), and the tone run at
+tt took 21 minutes (doc/design_notes.md, "dnl run time").
 
 ## Linearity before and after calibration
 

@@ -101,7 +101,7 @@ code 18 where the model, given the DC currents of the same die, chose 22. L was 
 about 0.8 I_u below the MSB mean, every word fell about 4 steps below the one before,
 and from code 7 on the words clamped at 0, which left calibrated DNL of 1.16 LSB. VBM
 was still 3.5 mV low from the EN kick when the first trim comparisons ran, 160 ns after
-EN rose. The quiet bias of the note above is the fix. In the dnl run of commit f5a1ef9 at
+EN rose. The quiet bias of the note above is the fix. In the CI run of commit 3637fee at
 tt, sample 1, the transistors' trim ended at 14 where the model's own search on the DC
 currents also chose 14, every word stayed between 31 and 39, and calibrated DNL was
 0.18 LSB.
@@ -122,8 +122,8 @@ ss_cold and 2.085 mA at ff_hot (dc bench), against 1.971 and 2.036 mA with the s
 and the PMOS mirror's output drain follows VDD less VBM, so both errors grow with VDD and
 add to the diode-to-cell drain error. The reference diode, the NMOS mirror and the PMOS
 mirror are now 4 um long, and the MSB diode is drawn 0.6 % wider to centre the spread.
-The dc bench on commit f5a1ef9 then gives 2.010 mA at tt, 1.934 mA at ss_cold and
-2.070 mA at ff_hot. A
+The dc bench in the CI run of commit 3637fee then gives 2.010 mA at tt, 1.934 mA at
+ss_cold and 2.070 mA at ff_hot. A
 cascode would remove most of the rest but leaves too little headroom at 1.62 V.
 
 ## dnl run time
@@ -141,11 +141,11 @@ its step after the clock source's breakpoints and the 39 latches switch. A clock
 sine through kit inverters, without breakpoints, took more time points, not fewer, and
 reltol 3e-3 moved held-code currents by up to 0.46 uA, so neither was kept.
 
-With the stiff VBM (commit f5a1ef9, `signoff sim signoff/kuscal.toml dnl tone -j 8`, the
-six dnl runs and three tone runs sharing the 8 cores), the dnl run at tt, sample 1, took
-57 minutes: 2,662 s for the calibration deck of 1,010 cycles (2.6 s a cycle), 365 s for
-the DC deck of 176 cycles and 385 s for the step deck of 190 cycles. No dnl run was timed
-alone on an idle core in this round.
+With the stiff VBM, in the CI run of commit 3637fee with the six dnl runs and three tone
+runs sharing the 8 cores, the dnl run at tt, sample 1, took 62 minutes: 2,724 s for the
+calibration deck of 1,010 cycles (2.7 s a cycle), 518 s for the DC deck of 176 cycles
+and 505 s for the step deck of 190 cycles. The whole CI run took 67 minutes. No dnl run
+was timed alone on an idle core in this round.
 
 ## Measurement window on the next load
 

@@ -145,7 +145,7 @@ review of those runs.
        over hundreds of nanoseconds, so the output moved by 5 uA between the first and
        second cycle after an MSB transition.
      - serious
-     - The stiff VBM of R17. In a probe run at tt, seed 1, the output in the second cycle
+     - The stiff VBM of R17. In a schematic probe run at tt, seed 1 (not a committed bench), the output in the second cycle
        after codes 63 to 64, 511 to 512 and 0 to 1023 lies within 0.005 LSB of its value
        20 cycles later.
      - not yet covered by a row of the sign-off (signoff/pending, bias-rows)
@@ -208,7 +208,7 @@ review of those runs.
      - VBL carries about 9 pF of gates, so a 10 ns time constant would need a diode of
        0.3 to 0.5 mA.
      - serious
-     - VBL keeps its 62.5 uA diode. A probe run at tt, seed 1, shows VBL settling with a
+     - VBL keeps its 62.5 uA diode. A schematic probe run at tt, seed 1 (not a committed bench), shows VBL settling with a
        time constant near 20 ns after the calibration's first edge, inside its 35 ns.
      - the dnl rows; not yet covered by a row of its own (signoff/pending, bias-rows)
    * - R28

@@ -3,8 +3,8 @@
 .subckt kuscal_bias IREF T0 T1 T2 T3 T4 VBM VBL VDD VSS
 
 * reference diode, 50 uA from IREF
-* L of 4 um keeps the two mirrors below within 1.5 % over the corners'
-* drain spread
+* L of 4 um keeps the two mirrors below within 1.5 % of their tt ratio over
+* the corners' drain spread
 XDR IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 W=25.6 L=4 nf=4
 + ad=3.712 as=5.568 pd=27.34 ps=41.01
 

@@ -86,7 +86,7 @@ The cause is now removed in two places. The preamp makes its own bias from a dio
 through a poly resistor and a switch that EN closes, so no node of kuscal_cmp touches VBM.
 VBM comes from a 250 uA diode (five times IREF through an NMOS and a PMOS mirror of 4 um
 length) with about 3 pF of decoupling and no series device, so its time constant is about
-2.5 ns. A probe run of the whole DAC at tt with seeded mismatch (seed 1, a short deck
+2.5 ns. A schematic probe run of the whole DAC at tt with seeded mismatch (seed 1, a short deck
 outside the committed benches that ran the calibration's first 55 cycles) shows the
 result. VBM still dips by 9.9 mV for about 1 ns at the clock edge where CAL and EN rise,
 but its mean over the next clock period is 8 uV off and over the period after that
@@ -117,14 +117,15 @@ to 0.37 LSB. Each cell is now half the step that it makes in I_P - I_N in the DC
 ## Full-scale spread from the VBM feed
 
 The first stiff VBM used mirrors of 2 um length and put the full scale at 1.903 mA at
-ss_cold and 2.085 mA at ff_hot (dc bench), against 1.971 and 2.036 mA with the single
-50 uA diode. The NMOS mirror's output drain follows VDD less a PMOS gate-source voltage
+ss_cold and 2.085 mA at ff_hot (schematic, `signoff sim signoff/kuscal.toml dc` on an
+uncommitted working tree), against 1.971 and 2.036 mA with the single 50 uA diode in the
+CI run of commit c39c7db. The NMOS mirror's output drain follows VDD less a PMOS gate-source voltage
 and the PMOS mirror's output drain follows VDD less VBM, so both errors grow with VDD and
 add to the diode-to-cell drain error. The reference diode, the NMOS mirror and the PMOS
 mirror are now 4 um long, and the MSB diode is drawn 0.6 % wider to centre the spread.
 The dc bench in the CI run of commit 3637fee then gives 2.010 mA at tt, 1.934 mA at
-ss_cold and 2.070 mA at ff_hot. A
-cascode would remove most of the rest but leaves too little headroom at 1.62 V.
+ss_cold and 2.070 mA at ff_hot. A cascode would remove most of the rest but leaves too
+little headroom at 1.62 V.
 
 ## dnl run time
 

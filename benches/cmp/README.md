@@ -84,6 +84,8 @@ The noise deck first reports the bias node voltage and current at the operating 
 
 ## Results
 
+The figures below are from the schematic, made by `python3 run_bench.py` with every job, on the comparator of commit f5a1ef9.
+
 | Figure | tt | ss | ff |
 | --- | --- | --- | --- |
 | INTA drop at 156 uA (V) | 0.343 | 0.307 | 0.387 |

@@ -6,14 +6,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include rtl/rtl.mk
 
-.PHONY: all build test model-test smoke signoff typical clean
+.PHONY: all build test model-test smoke signoff typical crossings clean
 
 all: build
 
 # Co-simulation images, one per plain deck
 # Each plain deck's image carries its command file by parameter, because
 # ngspice lowers the case of sim_args.
-COSIM_DECKS := dc step
+COSIM_DECKS := dc step hold
 COSIM_IMAGES := $(COSIM_DECKS:%=build/cosim/kuscal_%.vvp)
 
 build/cosim/kuscal_%.vvp: $(RTL_SOURCES) benches/cosim/kuscal_cosim.v tests/cases/%.seq
@@ -21,11 +21,21 @@ build/cosim/kuscal_%.vvp: $(RTL_SOURCES) benches/cosim/kuscal_cosim.v tests/case
 	iverilog -g2012 -s kuscal_cosim -Pkuscal_cosim.SEQUENCE='"$(abspath tests/cases/$*.seq)"' \
 		-Pkuscal_cosim.LOG='"sequence.log"' -o $@ $(RTL_SOURCES) benches/cosim/kuscal_cosim.v
 
-build: cosim $(COSIM_IMAGES)
+build: cosim $(COSIM_IMAGES) build/layout/kuscal_array.gds
+
+# Core layout and its picture
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/kuscal_array.gds: layout/kuscal_array.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+
+doc/kuscal_array_layout.png: build/layout/kuscal_array.gds layout/render_png.py
+	$(PYTHON_EXE) layout/render_png.py $< $@
 
 # Measurement and model tests
 model-test:
-	$(PYTHON) -m pytest -q model/tests
+	$(PYTHON) -m pytest -q model/tests benches/tests
 
 smoke: build
 	benches/cosim/smoke.sh
@@ -39,6 +49,10 @@ signoff: build
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 test: build model-test smoke signoff
+
+# Corner crossings, once outside CI
+crossings: build
+	signoff sim benches/crossings.toml dc step cmp_decision cmp_noise cmp_offset -j 2 --out build/crossings
 
 clean:
 	rm -rf build

@@ -18,9 +18,10 @@ from kuscal_bench import (
     describe_cells,
     dc_sequence,
     output,
+    trim_steps,
 )
 from model.measure import msb_dnl, worst
-from model.search import calibrate
+from model.search import calibrate, trim_error_steps, word_error_steps
 from model.transfer import msb_transition_codes, transfer
 
 CURRENTS = ["i(vloadp)", "i(vloadn)"]
@@ -97,6 +98,15 @@ def main():
     print(f"integrator drop = {drop * 1e3:.2f} mV, 15 cycles x {window_current * 1e6:.2f} uA / 65 pF "
           f"= {expected * 1e3:.2f} mV (ratio {drop / expected:.4f})", flush=True)
 
+    # Stored trim and code-1 word against the ideal ones of the same currents
+    step_down, step_up = trim_steps(dc_waves, dc_log, cells, trim)
+    trim_error = trim_error_steps(cells.msb.mean(), cells.reference(trim), step_down, step_up)
+    w1_error = word_error_steps(cells, 1, trim, 32, w1)
+    steps_text = " ".join(f"{name} {value / UNIT:.4f} I_u" for name, value in (("down", step_down), ("up", step_up))
+                          if value is not None)
+    print(f"trim steps: {steps_text}; trim error {trim_error:+.3f} steps, w[1] error {w1_error:+.3f} steps",
+          flush=True)
+
     # Model words from the transistors' trim and code-1 word
     own = calibrate(cells)
     print(f"model alone: trim {own.trim}, w[1] {own.words[1]} (transistors: trim {trim}, w[1] {w1})", flush=True)
@@ -104,15 +114,18 @@ def main():
     words = [int(word) for word in model.words]
     print("words: " + " ".join(str(word) for word in words), flush=True)
 
-    # Transistor steps with centre words, then with calibrated words
-    steps = SETTLE + [f"load 16 {trim}", f"idle {TRIM_SETTLE}"] + step_codes("raw")
-    steps += [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)] + step_codes("cal")
+    # Raw DNL from the DC run's own steps, with every word at its centre
+    below, at = msb_transition_codes()
+    centre = transfer(cells, trim, [32] * (MSB_COUNT + 1))
+    raw = msb_dnl(centre[below], centre[at], (centre[1023] - centre[0]) / 1023)
+
+    # Transistor steps with the calibrated words
+    steps = SETTLE + [f"load 16 {trim}"] + [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)]
+    steps += [f"idle {TRIM_SETTLE}"] + step_codes("cal")
     step_log, step_waves = runs.run("steps", steps, CURRENTS)
-    raw = stepped_dnl(step_waves, step_log, "raw")
     calibrated = stepped_dnl(step_waves, step_log, "cal")
 
     # Model DNL on the same words
-    below, at = msb_transition_codes()
     model_out = transfer(cells, trim, words)
     model_lsb = (model_out[1023] - model_out[0]) / 1023
     model_dnl = msb_dnl(model_out[below], model_out[at], model_lsb)
@@ -125,6 +138,8 @@ def main():
     print(f"trim_model = {own.trim}")
     print(f"w1_transistors = {w1}")
     print(f"w1_model = {own.words[1]}")
+    print(f"trim_error_steps = {trim_error:.4f}")
+    print(f"w1_error_steps = {w1_error:.4f}")
     print(f"integrator_drop_mv = {drop * 1e3:.3f}")
     print(f"integrator_expected_mv = {expected * 1e3:.3f}")
     print(f"dnl_raw_lsb = {worst(raw).magnitude:.4f}")

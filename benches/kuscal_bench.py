@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from model.cells import (  # noqa: E402
     CALDAC_WEIGHTS,
     MSB_COUNT,
-    ROUNDING_WEIGHT,
+    TRIM_TOP,
     UNIT,
     Cells,
     TrimLaw,
@@ -232,9 +232,19 @@ def dc_sequence(trim, w1):
         lines += [f"code {64 * j - 1} 2 below{j}", f"code {64 * j} 2 msb{j}"]
     lines[-1] = lines[-1].replace(" 2 ", " 3 ")
 
-    # CALDAC bits, one at a time through w[1]
+    # CALDAC bits through w[1], each against word 0 just before it
     for bit in range(len(CALDAC_WEIGHTS)):
-        lines += [f"load 1 {1 << bit}", f"code 64 3 caldac{bit}"]
+        lines += ["load 1 0", f"code 64 3 base{bit}", f"load 1 {1 << bit}", f"code 64 3 caldac{bit}"]
+
+    # Rounding cell, steered to IOUTP by the bench
+    # The bench's steering skips the logic's two cycles of latency, so an idle
+    # cycle keeps each switch out of the window before it.
+    lines += ["load 1 0", "code 64 3 round_base", "idle 1", "round 1", "code 64 3 round_on", "idle 1", "round 0"]
+
+    # Lower segments at the trim codes either side
+    for side, code in (("down", trim - 1), ("up", trim + 1)):
+        if 0 <= code <= TRIM_TOP:
+            lines += [f"load 16 {code}", f"idle {TRIM_SETTLE}", f"code 0 2 trim_{side}_0", f"code 63 3 trim_{side}_63"]
     return lines
 
 
@@ -253,6 +263,15 @@ def agreement(waves, sequence):
     return (output(waves, sequence, "agree64")[0] - zero, output(waves, sequence, "agree63")[0] - zero)
 
 
+def half_steps(waves, sequence):
+    """Half of I_P - I_N over every labelled code's window."""
+    half = {}
+    for label in sequence.codes:
+        positive, negative = output(waves, sequence, label)
+        half[label] = (positive - negative) / 2
+    return half
+
+
 def cells_from_dc(waves, sequence, trim, trim_law=None):
     """Cell currents from the DC bench, referred to a trim scale of 1.0.
 
@@ -261,15 +280,13 @@ def cells_from_dc(waves, sequence, trim, trim_law=None):
     """
     trim_law = trim_law or TrimLaw.nominal()
     scale = trim_law.scale(trim)
-    half = {}
-    for label in sequence.codes:
-        positive, negative = output(waves, sequence, label)
-        half[label] = (positive - negative) / 2
+    half = half_steps(waves, sequence)
 
     zero = half["zero"]
     ulsb = np.diff([zero] + [half[f"ulsb{u}"] for u in range(1, 8)])
     llsb = np.array([half[f"llsb{b}"] - zero for b in (1, 2, 4)])
-    caldac = np.array([half[f"caldac{bit}"] - half["msb1"] for bit in range(len(CALDAC_WEIGHTS))])
+    caldac = np.array([half[f"caldac{bit}"] - half[f"base{bit}"] for bit in range(len(CALDAC_WEIGHTS))])
+    rounding = half["round_on"] - half["round_base"]
 
     # Each MSB cell from the step at its own transition plus the 63 I_u below,
     # so the output's droop between distant codes stays out of the cell.
@@ -279,15 +296,34 @@ def cells_from_dc(waves, sequence, trim, trim_law=None):
     msb = np.array([half[f"msb{j}"] - half[f"below{j}"] + lower + (caldac[5] if j == 1 else 0.0)
                     for j in range(1, MSB_COUNT + 1)])
 
-    # The dummy and the rounding cell never reach IOUTP in conversion, so the
-    # dummy is taken as the 1 I_u LLSB cell, its own copy, and the rounding
-    # cell as I_u/16
+    # The dummy never reaches IOUTP in conversion, so it is taken as the 1 I_u
+    # LLSB cell, its own copy
     dummy = llsb[0]
-    rounding = ROUNDING_WEIGHT * llsb[0]
-    if min(msb.min(), ulsb.min(), llsb.min(), caldac.min(), dummy) <= 0:
+    if min(msb.min(), ulsb.min(), llsb.min(), caldac.min(), dummy, rounding) <= 0:
         raise BenchError("a cell current from the DC bench is not positive")
     return Cells(msb=msb, ulsb=ulsb / scale, llsb=llsb / scale, dummy=dummy / scale,
                  caldac=caldac / scale, rounding=rounding / scale, trim_law=trim_law)
+
+
+def trim_steps(waves, sequence, cells, trim):
+    """How much L falls to the trim code below and rises to the one above.
+
+    Each side is L at the stored trim times the ratio of the lower segments'
+    63 I_u at that code to the same at the stored trim. None at a range end.
+    """
+    half = half_steps(waves, sequence)
+    lower = half["below1"] - half["zero"]
+    reference = cells.reference(trim)
+    steps = {}
+    for side, sign in (("down", -1), ("up", 1)):
+        if f"trim_{side}_63" not in half:
+            steps[side] = None
+            continue
+        ratio = (half[f"trim_{side}_63"] - half[f"trim_{side}_0"]) / lower
+        steps[side] = sign * reference * (ratio - 1)
+        if steps[side] <= 0:
+            raise BenchError(f"L does not move {side} with the trim code: ratio {ratio:.6f}")
+    return steps["down"], steps["up"]
 
 
 def check_agreement(first, second, what, limit=1e-3):
@@ -310,3 +346,4 @@ def describe_cells(cells, trim):
     print(f"  L / 64 I_u: {cells.reference(trim) / (64 * UNIT):.4f}, "
           f"MSB mean / 64 I_u: {cells.msb.mean() / (64 * UNIT):.4f}", flush=True)
     print("  caldac / I_u: " + " ".join(f"{value / UNIT:.4f}" for value in cells.caldac_at(trim)), flush=True)
+    print(f"  rounding / I_u: {cells.rounding_at(trim) / UNIT:.4f}", flush=True)

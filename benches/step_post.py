@@ -7,55 +7,112 @@ from pathlib import Path
 import numpy as np
 
 PERIOD = 10e-9
+SETTLED_PERIODS = 100
+WINDOW_PERIODS = 5
+FULL_SCALE_CODES = 1023
 
 
-def fail(message):
-    print(f"step: error: {message}", file=sys.stderr)
-    sys.exit(1)
+class MeasureError(ValueError):
+    pass
+
+
+def read_latch_code(path, label="high"):
+    """The time at which the code labelled high is registered."""
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing: the logic never ran")
+    registered = None
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields[:2] == ["code", label]:
+            try:
+                registered = float(fields[3]) * 1e-9
+            except (IndexError, ValueError):
+                raise MeasureError(f"{path.name}: unreadable line '{line}'") from None
+    if registered is None:
+        raise MeasureError(f"{path.name} has no code labelled {label}")
+    return registered
+
+
+def read_waves(path):
+    """Time, the output difference and the clock, as wrdata wrote them."""
+    if not path.exists():
+        raise MeasureError(f"{path.name} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name}: {error}") from None
+    if data.shape[1] != 4 or len(data) < 10 or not np.isfinite(data).all():
+        raise MeasureError(f"{path.name} does not hold two finite vectors")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path.name}: time does not rise")
+    return time, data[:, 1], data[:, 3]
+
+
+def falling_edges(time, clock):
+    half = clock.max() / 2
+    index = np.nonzero((clock[:-1] >= half) & (clock[1:] < half))[0]
+    fraction = (clock[index] - half) / (clock[index] - clock[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def mean(time, value, start, end):
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the run")
+    inside = (time > start) & (time < end)
+    points = np.concatenate(([start], time[inside], [end]))
+    return float(np.trapezoid(np.interp(points, time, value), points) / (end - start))
+
+
+def settling(time, out, clock, registered):
+    """Step size, band and the time from the latching edge to the last exit from the band."""
+
+    # Find the edge that latches the code
+    # The cells leave their flops one rising edge after the code is registered,
+    # and the latches pass them on at the following falling edge.
+    edges = falling_edges(time, clock)
+    later = edges[edges > registered + PERIOD]
+    if len(later) == 0:
+        raise MeasureError("no falling clock edge after the code was registered")
+    latch = float(later[0])
+    settled_start = latch + SETTLED_PERIODS * PERIOD
+    if time[-1] < settled_start + WINDOW_PERIODS * PERIOD:
+        raise MeasureError(f"the run ends before the code has been held {SETTLED_PERIODS + WINDOW_PERIODS} periods")
+
+    # Band of 0.5 LSB around the value held 1 us later
+    initial = mean(time, out, latch - 2 * PERIOD, latch - 0.2e-9)
+    final = mean(time, out, settled_start, settled_start + PERIOD)
+    band = 0.5 * abs(final - initial) / FULL_SCALE_CODES
+
+    # Compare each point with the same clock phase 100 periods later
+    # Clock feedthrough repeats every period at a held code, so it cancels,
+    # while a bias tail of hundreds of nanoseconds still shows.
+    window = (time >= latch) & (time <= latch + WINDOW_PERIODS * PERIOD)
+    points = time[window]
+    error = np.abs(out[window] - np.interp(points + SETTLED_PERIODS * PERIOD, time, out))
+    outside = np.nonzero(error > band)[0]
+    if len(outside) == 0:
+        raise MeasureError("the output never left the band: no step was seen")
+    last = outside[-1]
+    if last == len(points) - 1:
+        raise MeasureError(f"the output is still outside the band {WINDOW_PERIODS} periods after the step")
+
+    # Interpolate the last exit between the simulator's points
+    share = (error[last] - band) / (error[last] - error[last + 1])
+    exit_time = points[last] + share * (points[last + 1] - points[last])
+    return final - initial, band, latch, exit_time - latch
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves, log = folder / "step_waves.txt", folder / "sequence.log"
-    if not waves.exists() or not log.exists():
-        fail(f"{waves.name} or {log.name} is missing in {folder}")
-
-    # Find the edge that latches code 1023
-    first_edge = None
-    for line in log.read_text().splitlines():
-        fields = line.split()
-        if fields[:2] == ["code", "high"]:
-            first_edge = float(fields[3]) * 1e-9
-    if first_edge is None:
-        fail("the sequence log has no code labelled high")
-    data = np.loadtxt(waves, ndmin=2)
-    time, out, clock = data[:, 0], data[:, 1] - data[:, 3], data[:, 5]
-    vdd = clock.max()
-    falling = np.nonzero((clock[:-1] >= vdd / 2) & (clock[1:] < vdd / 2))[0]
-    edges = [time[i] for i in falling if time[i] > first_edge + PERIOD]
-    if not edges:
-        fail("no falling clock edge after the code was registered")
-    latch = edges[0]
-
-    # Band of 0.5 LSB around the settled waveform
-    # Clock feedthrough repeats every period at a held code, so each point is
-    # compared with the same clock phase three periods later.
-    def mean(start, end):
-        inside = (time >= start) & (time <= end)
-        return float(np.trapezoid(out[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    if time[-1] < latch + 5 * PERIOD:
-        fail("the run ends before the held code has settled for three periods")
-    initial = mean(latch - 2 * PERIOD, latch - 0.2e-9)
-    final = mean(latch + 3 * PERIOD, latch + 4 * PERIOD)
-    band = 0.5 * abs(final - initial) / 1023
-    window = (time >= latch) & (time <= latch + 2 * PERIOD)
-    error = out[window] - np.interp(time[window] + 3 * PERIOD, time, out)
-    outside = np.nonzero(np.abs(error) > band)[0]
-    if len(outside) == 0:
-        fail("the output never left the band: no step was seen")
-    settle = time[window][min(outside[-1] + 1, window.sum() - 1)] - latch
-    print(f"step {1e3 * (final - initial):.2f} mV, band {1e6 * band:.1f} uV, latched at {1e9 * latch:.3f} ns")
+    try:
+        registered = read_latch_code(folder / "sequence.log")
+        time, out, clock = read_waves(folder / "step_waves.txt")
+        step, band, latch, settle = settling(time, out, clock, registered)
+    except MeasureError as error:
+        print(f"step: error: {error}", file=sys.stderr)
+        sys.exit(1)
+    print(f"step: {1e3 * step:.2f} mV, band {1e6 * band:.1f} uV, latched at {1e9 * latch:.3f} ns")
     print(f"settle_ns = {settle * 1e9:.3f}")
 
 

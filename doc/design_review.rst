@@ -6,7 +6,7 @@ and recomputing its budgets against the specification. Each row below gives the 
 case, its severity, the fix that the design now carries and the test or run that covers
 it. Rows R14 and R15 come from the model of the searches, which was written after the
 review, R16 from the first transistor runs of the whole DAC, and R17 to R28 from a
-review of those runs.
+review of those runs. R29 comes from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,8 @@ review of those runs.
      - serious
      - The preamp takes its tail from its own diode, fed through a poly resistor and a
        switch that EN closes, and no node of kuscal_cmp touches VBM or VBL.
-     - the dnl_cal_typ and dnl_cal rows; the comparator's own decks under benches/cmp
+     - the dnl_cal_typ and dnl_cal rows; the bias bench's rows bias_vbm_en and
+       bias_vbl_en
    * - R17
      - VBM sat behind a triode filter of tens of kilohm with a 0.4 us time constant, so
        every charge put on it recovered over microseconds and the first trim comparisons
@@ -138,17 +139,16 @@ review of those runs.
      - The filter device is gone. VBM comes from a 250 uA diode, five times IREF through
        4 um mirrors, with about 3 pF of decoupling (time constant near 2.5 ns), and it
        feeds the MSB cells alone.
-     - the dnl_cal_typ and dnl_cal rows; the rows on VBM and VBL at EN's edges are not
-       built yet (signoff/pending, bias-rows)
+     - the bias bench's rows bias_vbm_en and bias_vbl_en (50 uV or less at EN's edges);
+       the dnl_cal_typ and dnl_cal rows
    * - R18
      - Every code change kicked VBM by 20 to 50 uV and VBL by about 30 uV, which recovered
        over hundreds of nanoseconds, so the output moved by 5 uA between the first and
        second cycle after an MSB transition.
      - serious
-     - The stiff VBM of R17. In a schematic probe run at tt, seed 1 (not a committed bench), the output in the second cycle
-       after codes 63 to 64, 511 to 512 and 0 to 1023 lies within 0.005 LSB of its value
-       20 cycles later.
-     - not yet covered by a row of the sign-off (signoff/pending, bias-rows)
+     - The stiff VBM of R17.
+     - the hold bench's row hold_settled (second cycle within 0.05 LSB of the value 20
+       cycles later, both seeded samples, every corner)
    * - R19
      - The model built its cells from I_P alone while the DNL is on I_P - I_N, so it
        missed the differential steps by up to 0.29 LSB.
@@ -160,10 +160,13 @@ review of those runs.
      - A mis-trim of 2 to 4 codes on transistors was only printed, and the model's words
        absorbed it.
      - serious
-     - Not fixed yet. The DC run must measure the rounding cell and the trim steps on both
-       sides of the stored trim, and the dnl command must hold the transistors' trim and
-       code-1 word to the ideal values of the same currents.
-     - not yet covered (signoff/pending, trim-rows)
+     - The DC run measures the rounding cell, L at the trim codes either side of the
+       stored one and each CALDAC bit against a baseline next to it. The dnl bench prints
+       the stored trim and code-1 word less the ideal values of the same currents, in the
+       measured local step, and holds them to the search's own span plus 0.4 step
+       (doc/design_notes.md, "Trim and word tolerance").
+     - the rows trim_error (-1.1 to +1.2 step) and w1_error (+-1.15 step) at every
+       corner with both samples
    * - R21
      - One dnl run costs about 75 minutes with the cores shared, so CI cannot meet its
        30-minute aim.
@@ -174,47 +177,63 @@ review of those runs.
      - The CALDAC's two smallest cells use 0.5 um and 1 um wide devices, which run 20 %
        and 11 % weak.
      - minor
-     - Not fixed yet. Every CALDAC cell is to be built of the 2 um unit finger.
-     - not yet covered (signoff/pending, caldac-fingers)
+     - The I_u/4 and I_u/2 cells are four and two 2 x 8 um unit fingers in series. They
+       still run 9 % and 6 % weak at tt, from the raised sources of the upper devices,
+       and the excess step at the major carry falls from about 0.6 to 0.3 step.
+     - the CALDAC bits that the dnl bench prints at every corner; the dnl rows
    * - R23
      - The comparator's decks carry their own runner and corner table, and the 2 mV offset
        budget is held by no row.
      - minor
-     - Not fixed yet. The decks are to become benches of the sign-off with rows of the
-       project's own.
-     - not yet covered (signoff/pending, cmp-rows)
+     - The runner is gone. The decks are benches of the sign-off (cmp_decision, cmp_noise
+       and cmp_offset).
+     - the rows cmp_offset (20 seeded samples, 3 sigma) and cmp_noise at every corner,
+       cmp_offset_low_supply at ff_hot and 1.62 V, cmp_decisions and cmp_resolve
    * - R24
      - A 50 uA diode cannot hold VBM at 10 ns with any decoupling, and the step bench
        compares each point with the same phase three periods later, which cannot see a
        slow tail.
      - serious
-     - VBM from the 250 uA diode of R17. The step bench still compares three periods
-       later.
-     - not yet covered (signoff/pending, settling-reference)
+     - VBM from the 250 uA diode of R17. The step bench holds code 1023 for 1 us and
+       compares each point with the same clock phase 100 periods later.
+     - the settling row on the extracted core at ss_cold, -40 C and 85 C
    * - R25
      - The comparator matches cells with their drains 0.1 to 0.15 V lower than in
        conversion, and a cell output resistance near 180 kohm puts the chip's own words
        0.24 to 0.37 LSB off.
      - serious
-     - Not fixed yet. The MSB cell's DC output resistance is not yet measured against its
-       1.3 Mohm budget.
-     - not yet covered (signoff/pending, cell-output-resistance)
+     - The MSB cell's DC output resistance through its switch is 1.77 Mohm or more on
+       the extracted core (lowest at ff_hot), so the lower drain voltage moves a cell by
+       0.08 uA at most, which the tolerance of the trim and word rows covers.
+     - the core_rout row of signoff/core.toml (1.3 Mohm or more, extracted core, every
+       corner); the w1_error row
    * - R26
      - Long holds and extra DC codes in the dnl chain push CI past its budget.
      - serious
-     - Not fixed yet: dnl_raw still comes from the step deck.
+     - dnl_raw comes from the DC run's differential steps with every word at its centre,
+       the step deck steps only the calibrated words, and the long holds run in the hold
+       bench beside the dnl chain.
      - the CI time in the README
    * - R27
      - VBL carries about 9 pF of gates, so a 10 ns time constant would need a diode of
        0.3 to 0.5 mA.
      - serious
-     - VBL keeps its 62.5 uA diode. A schematic probe run at tt, seed 1 (not a committed bench), shows VBL settling with a
-       time constant near 20 ns after the calibration's first edge, inside its 35 ns.
-     - the dnl rows; not yet covered by a row of its own (signoff/pending, bias-rows)
+     - VBL keeps its 62.5 uA diode and its 35 ns budget, which the trim's 16 settling
+       cycles need.
+     - the bias_vbl_en row; the trim_error row
    * - R28
      - The trim's stored result spans -0.70 to +0.80 step, so a fixed +-0.75 bound would
        reject a correct trim, and IREF leakage into a real source moves full scale.
      - minor
-     - The bench's IREF has 10 Mohm of source resistance. The trim and word bounds come
-       with R20.
-     - the fs_current row; the bounds are not yet covered (signoff/pending, trim-rows)
+     - The trim and word rows use the step measured next to the stored result and a
+       stated tolerance. The bench's IREF has 10 Mohm of source resistance.
+     - the trim_error and w1_error rows; the fs_current row
+   * - R29
+     - A transistor trim two steps off (for example from switching charge on the bias)
+       was compared with the model only in print. The model started from that trim and
+       found words that absorbed the error, so dnl_cal and model_gap passed on two seeds
+       while on chips a word at code 11 would clip.
+     - serious
+     - The same fix as R20: the trim and code-1 word are rows of their own against the
+       ideal values of the same DC currents. A two-step mis-trim reads at least 1.3 steps.
+     - the trim_error and w1_error rows

@@ -26,6 +26,8 @@ from .search import (
     ideal_word,
     search_trim,
     search_word,
+    trim_error_steps,
+    word_error_steps,
 )
 from .transfer import msb_transition_codes, transfer
 
@@ -52,4 +54,6 @@ __all__ = [
     "search_word",
     "sfdr_dbc",
     "transfer",
+    "trim_error_steps",
+    "word_error_steps",
 ]

@@ -5,7 +5,7 @@ from typing import NamedTuple
 import numpy as np
 
 from .cells import MSB_COUNT, TRIM_TOP, WORD_CENTRE, WORD_TOP, Cells
-from .checks import integer_code, numeric_scalar
+from .checks import integer_code, numeric_scalar, positive_scalar
 
 TRIM_BITS = 5
 WORD_BITS = 6
@@ -168,6 +168,33 @@ def ideal_word(cells, code, trim, previous):
     if not levels[0] <= needed <= levels[-1]:
         raise ValueError(f"MSB cell {code} needs a word outside 0..{WORD_TOP}")
     return float(np.interp(needed, levels, np.arange(WORD_TOP + 1)))
+
+
+def trim_error_steps(msb_mean, reference, step_down, step_up):
+    """Stored trim less the real trim at which L meets the MSB mean, in local steps.
+
+    reference is L at the stored trim. step_down and step_up are how much L
+    falls to the code below and rises to the code above; either may be None
+    at a range end, and the other then stands in.
+    """
+    msb_mean = positive_scalar("msb_mean", msb_mean)
+    reference = positive_scalar("reference", reference)
+    steps = [positive_scalar(name, step) for name, step in (("step_down", step_down), ("step_up", step_up))
+             if step is not None]
+    if not steps:
+        raise ValueError("no trim step was measured on either side of the stored trim")
+    gap = reference - msb_mean
+    if gap > 0:
+        step = step_down if step_down is not None else step_up
+    else:
+        step = step_up if step_up is not None else step_down
+    return float(gap / step)
+
+
+def word_error_steps(cells, code, trim, previous, stored):
+    """Stored word less the real word that the same currents ask for, in local CALDAC steps."""
+    stored = integer_code("stored word", stored, WORD_TOP)
+    return stored - ideal_word(cells, code, trim, previous)
 
 
 def _check_cells(cells):

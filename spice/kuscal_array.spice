@@ -6,107 +6,108 @@
 
 * MSB cells, 64 I_u each on VBM
 * L of 1 um holds gds/Id near 0.08 /V; 32 um^2 gives sigma(I)/I of about 0.6 % at tt
-* and 0.8 % at ss -40 C; fingers of 6.4 um match the MSB diode's
-XM1 S0 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+* and 0.8 % at ss -40 C; fingers of 8 um match the MSB diode's, and the layout
+* places two halves of two fingers each about the centre of the core
+XM1 S0 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM1P AP GP0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1N AN GN0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM2 S1 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM2 S1 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM2P AP GP1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2N AN GN1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM3 S2 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM3 S2 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM3P AP GP2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM3N AN GN2 S2 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM4 S3 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM4 S3 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM4P AP GP3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM4N AN GN3 S3 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM5 S4 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM5 S4 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM5P AP GP4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM5N AN GN4 S4 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM6 S5 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM6 S5 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM6P AP GP5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM6N AN GN5 S5 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM7 S6 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM7 S6 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM7P AP GP6 S6 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM7N AN GN6 S6 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM8 S7 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM8 S7 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM8P AP GP7 S7 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM8N AN GN7 S7 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM9 S8 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM9 S8 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM9P AP GP8 S8 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM9N AN GN8 S8 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM10 S9 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM10 S9 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM10P AP GP9 S9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10N AN GN9 S9 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM11 S10 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM11 S10 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM11P AP GP10 S10 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM11N AN GN10 S10 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM12 S11 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM12 S11 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM12P AP GP11 S11 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM12N AN GN11 S11 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM13 S12 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM13 S12 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM13P AP GP12 S12 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM13N AN GN12 S12 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM14 S13 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM14 S13 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM14P AP GP13 S13 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM14N AN GN13 S13 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XM15 S14 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=5
-+ ad=5.568 as=5.568 pd=40.44 ps=40.44
+XM15 S14 VBM VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=4
++ ad=4.64 as=16.16 pd=33.16 ps=36.04
 XM15P AP GP14 S14 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM15N AN GN14 S14 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
@@ -194,12 +195,5 @@ XDP AP GP25 S25 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDN AN GN25 S25 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* wire load
-* output buses run the length of the core
-CWAP AP VSS 100f
-CWAN AN VSS 100f
-CWVBM VBM VSS 50f
-CWVBL VBL VSS 50f
 
 .ends

@@ -18,12 +18,13 @@ XPO VBM NM VDD VDD sky130_fd_pr__pfet_01v8_lvt W=200 L=4 nf=20
 + ad=29 as=31.9 pd=205.8 ps=226.38
 
 * MSB diode, 250 uA
-* W of 64 at the cells' L gives 125 uA per 32 um cell. It is drawn 0.6 %
+* W of 64 at the cells' L and 8 um fingers gives 125 uA per 32 um cell. It is
+* drawn 0.6 %
 * wider, which centres the full scale between ss_cold and ff_hot. Its gm of
 * about 2.7 mS on 6 pF holds VBM's time constant near 2.5 ns, so a switching
 * cell's kick has died out before the next clock edge.
-XDM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 W=64.4 L=1 nf=10
-+ ad=9.338 as=11.206 pd=67.3 ps=80.76
+XDM VBM VBM VSS VSS sky130_fd_pr__nfet_01v8 W=64.4 L=1 nf=8
++ ad=9.338 as=11.673 pd=66.72 ps=83.4
 
 * VBM decoupling, about 3 pF
 XCM VSS VBM VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=20 nf=2

@@ -5,17 +5,26 @@
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6
 
 * binary cells, I_u/4 to 8 I_u on VBL
-* same 8 um length as the LSB units, so the step tracks the trim; from I_u up
-* the cells are built of the 2 um unit finger
-XC0 S0 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
+* same 8 um length as the LSB units, so the step tracks the trim; every cell
+* is built of the 2 um unit finger, in series below I_u, because narrower
+* devices run 10 to 20 % weak
+XC0A C0A VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC0B C0B VBL C0A VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC0C C0C VBL C0B VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC0D S0 VBL C0C VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC0P AP GP0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC0N AN GN0 S0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XC1 S1 VBL VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=8 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1A C1A VBL VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XC1B S1 VBL C1A VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1P AP GP1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XC1N AN GN1 S1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1

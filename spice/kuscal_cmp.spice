@@ -93,8 +93,9 @@ xirestoff2 RESTOFF1 RESTOFF VDD VSS kuscal_cmp_inv
 
 * preamp bias
 * The preamp has its own diode so that EN never kicks the DAC bias. The
-* current is set by poly and tracks the poly loads, which holds the preamp
-* gain between 40 and 44 while the bias runs from 37 uA (ss) to 66 uA (ff).
+* current is set by poly and tracks the poly loads across process, but it
+* follows VDD. At ff, 85 C and 1.62 V it falls to 47.5 uA, and the preamp
+* gain falls from about 65 to 40.
 * Minimum inverter, because it only drives the switch and pulldown gates
 xien EN ENB VDD VSS kuscal_cmp_inv
 * High-Vt, because a standard pfet here leaks about 0.15 uA at ff 85 C
@@ -131,16 +132,22 @@ xm2b D2B D1B S2 VSS sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2
 + ad=1.74 as=3.48 pd=12.58 ps=25.16
 xmt2 S2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10.24 l=1 nf=2
 + ad=1.485 as=2.97 pd=10.82 ps=21.64
-xr2a VDD D2A VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
-xr2b VDD D2B VSS sky130_fd_pr__res_high_po w=1.41 l=84.5
+* Loads of 1.7 times the bias resistor (about 33.7 kohm) hold the gain at 40
+* or more at ff, 85 C and 1.62 V. The first-stage loads cannot grow,
+* because the pair would leave saturation at ff 1.98 V, but this pair keeps
+* at least 0.35 V beyond its saturation voltage at every corner.
+xr2a VDD D2A VSS sky130_fd_pr__res_high_po w=1.41 l=143.6
+xr2b VDD D2B VSS sky130_fd_pr__res_high_po w=1.41 l=143.6
 
 * strongarm latch
 xmlt LT STB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
 + ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmlia PA D2A LT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
-xmlib PB D2B LT VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2
-+ ad=0.58 as=1.16 pd=4.58 ps=9.16
+* W=12 L=0.3, because with a smaller pair the latch's own offset divided by
+* the preamp gain would be the larger part of the offset at ff 1.62 V
+xmlia PA D2A LT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4
++ ad=1.74 as=2.61 pd=13.16 ps=19.74
+xmlib PB D2B LT VSS sky130_fd_pr__nfet_01v8 w=12 l=0.3 nf=4
++ ad=1.74 as=2.61 pd=13.16 ps=19.74
 xmlna LA LB PA VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmlnb LB LA PB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15

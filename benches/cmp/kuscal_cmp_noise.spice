@@ -1,6 +1,5 @@
-kuscal_cmp preamp noise
-* corner.spice is written by run_bench.py into the run folder.
-.include corner.spice
+* kuscal_cmp preamp noise
+
 .include ../../spice/kuscal_cmp.spice
 
 * supply
@@ -27,13 +26,14 @@ op
 let supply = v(vdd)
 set supply = "$&supply"
 
-* report the preamp's own bias
+* report the preamp bias
 let bias_v = v(xdut.vbn)
 let bias_ua = 1e6*@r.xdut.xrbias.rbody[i]
 echo "bias_v = $&bias_v"
 echo "bias_ua = $&bias_ua"
 set count = 0
 
+* sweep the integrator level
 * The noise analysis leaves two plots per run, the spectra and then the
 * totals, so both are addressed by their running number.
 foreach drop 20 220 420
@@ -47,14 +47,14 @@ foreach drop 20 220 420
   set totals = "noise$&totals"
   let gain = {$spectra}.onoise_spectrum[0]/{$spectra}.inoise_spectrum[0]
   let noise_uv = 1e6*{$totals}.onoise_total/gain
-  echo "preamp_gain_dc_at_{$drop}mv = $&gain"
-  echo "input_noise_uv_at_{$drop}mv = $&noise_uv"
+  echo "preamp_gain = $&gain"
+  echo "input_noise_uv = $&noise_uv"
   ac dec 20 1k 10g
   let response = mag(v(xdut.d2a) - v(xdut.d2b))
   let corner = response[0]/sqrt(2)
   meas ac m_bandwidth when response=$&corner fall=1
   let bandwidth_mhz = m_bandwidth/1e6
-  echo "preamp_bandwidth_mhz_at_{$drop}mv = $&bandwidth_mhz"
+  echo "preamp_bandwidth_mhz = $&bandwidth_mhz"
   let count = $count + 1
   set count = "$&count"
 end

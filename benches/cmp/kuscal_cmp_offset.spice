@@ -1,7 +1,5 @@
-kuscal_cmp offset over mismatch seeds
-* corner.spice is written by run_bench.py and must load a mismatch section
-* (tt_mm) and set seed_first and seed_last with .csparam.
-.include corner.spice
+* kuscal_cmp input offset
+
 .include ../../spice/kuscal_cmp.spice
 
 .param tr=100p
@@ -35,72 +33,52 @@ xdut calbus sela selb pre stb en cmp vdd 0 kuscal_cmp
 
 .control
 set num_threads=1
-set sum = 0
-set sumsq = 0
-set count = 0
-let first_seed = seed_first
-set seed = "$&first_seed"
-let last_seed = seed_last
-set last = "$&last_seed"
-
-* Keep the loop state in variables, because every run opens a new plot
-* and a vector set in an older plot would be read back instead.
-while $seed <= $last
-  setseed $seed
-  reset
-  save v(xdut.inta) v(xdut.intb) v(cmp) v(vdd)
-  echo "progress: seed $seed"
-  tran 0.5n 780n
-  let cycles = 45
-  let half = v(vdd)[0]/2
-  let vin = v(xdut.inta) - v(xdut.intb)
-  let inputs = vector(cycles)
-  let outputs = vector(cycles)
+save v(xdut.inta) v(xdut.intb) v(cmp) v(vdd)
+echo "progress: offset walk of 45 strobes"
+tran 0.5n 780n
+let cycles = 45
+let half = v(vdd)[0]/2
+let vin = v(xdut.inta) - v(xdut.intb)
+let inputs = vector(cycles)
+let outputs = vector(cycles)
 
 * sample the input at each STB edge and CMP 4 ns later
-  let k = 0
-  while k < cycles
-    let edge = 330.05e-9 + k*10e-9
-    meas tran m_vin find vin at=$&edge
-    let edge = edge + 4e-9
-    meas tran m_cmp find v(cmp) at=$&edge
-    let inputs[k] = m_vin
-    let outputs[k] = m_cmp
-    let k = k + 1
-  end
-
-* find the first 0 decision and take the midpoint with the cycle before
-  let first = -1
-  let k = 0
-  while k < cycles
-    if outputs[k] < half & first < 0
-      let first = k
-    end
-    let k = k + 1
-  end
-  if first > 0
-    let offset_mv = 1e3*(inputs[first] + inputs[first - 1])/2
-    echo "offset_mv_seed_$seed = $&offset_mv"
-    let acc = $sum + offset_mv
-    set sum = "$&acc"
-    let acc = $sumsq + offset_mv*offset_mv
-    set sumsq = "$&acc"
-    let acc = $count + 1
-    set count = "$&acc"
-  else
-    echo "offset_out_of_range_seed = $seed"
-  end
-  let next = $seed + 1
-  set seed = "$&next"
+let k = 0
+while k < cycles
+  let edge = 330.05e-9 + k*10e-9
+  meas tran m_vin find vin at=$&edge
+  let edge = edge + 4e-9
+  meas tran m_cmp find v(cmp) at=$&edge
+  let inputs[k] = m_vin
+  let outputs[k] = m_cmp
+  let k = k + 1
 end
 
-* summary of this run
-if $count > 1
-  let mean = $sum/$count
-  let sigma = sqrt(($sumsq - $count*mean*mean)/($count - 1))
-  echo "offset_seeds = $count"
-  echo "offset_mean_mv = $&mean"
-  echo "offset_sigma_mv = $&sigma"
+* count the decisions that flip
+* A clean walk gives CMP = 1 up to one strobe and 0 after it, so exactly one
+* flip. Any other count means the offset lies outside the walk or the
+* latch chattered.
+let flips = 0
+let first = -1
+let k = 1
+while k < cycles
+  if (outputs[k] < half) & (outputs[k - 1] > half)
+    let flips = flips + 1
+    let first = k
+  end
+  if (outputs[k] > half) & (outputs[k - 1] < half)
+    let flips = flips + 1
+  end
+  let k = k + 1
+end
+echo "offset_flips = $&flips"
+
+* take the midpoint of the last 1 and the first 0
+if (flips = 1) & (first > 0)
+  let offset_mv = 1e3*(inputs[first] + inputs[first - 1])/2
+  echo "offset_mv = $&offset_mv"
+else
+  echo "offset_mv = nan"
 end
 .endc
 .end

@@ -1,7 +1,5 @@
-kuscal_cmp block testbench
-* corner.spice is written by run_bench.py into the run folder and holds the
-* model library line, vdd and the temperature.
-.include corner.spice
+* kuscal_cmp decisions
+
 .include ../../spice/kuscal_cmp.spice
 
 .param tr=100p
@@ -86,7 +84,10 @@ echo "precharge_residual_uv = $&precharge_residual_uv"
 echo "precharge_peak_ma = $&precharge_peak_ma"
 
 * decisions and resolve times
-* CMP is read 4 ns after STB rises, which is the resolve budget.
+* CMP is read 4 ns after STB rises, which is the resolve budget. A block
+* whose CMP never moves leaves m_up or m_down unmeasured, and that voids
+* the run.
+let wrong = 0
 foreach case i156_d0u2 i156_d1u i10_d0u2 i10_d1u
   let vin = v(x{$case}.xdut.inta) - v(x{$case}.xdut.intb)
   let vout = v(x{$case}.xdut.d2a) - v(x{$case}.xdut.d2b)
@@ -104,19 +105,17 @@ foreach case i156_d0u2 i156_d1u i10_d0u2 i10_d1u
   echo "input_mv_{$case}_pos = $&input_mv"
   let input_mv = 1e3*m_vin2
   echo "input_mv_{$case}_neg = $&input_mv"
-  let decision = m_cmp1 gt half
-  echo "decision_{$case}_pos = $&decision"
-  let decision = m_cmp2 gt half
-  echo "decision_{$case}_neg = $&decision"
+  let wrong = wrong + (m_cmp1 lt half) + (m_cmp2 gt half)
   let resolve_ns = 1e9*(m_up - m_stb1)
-  echo "resolve_ns_{$case}_pos = $&resolve_ns"
+  echo "resolve_ns = $&resolve_ns"
   let resolve_ns = 1e9*(m_down - m_stb2)
-  echo "resolve_ns_{$case}_neg = $&resolve_ns"
+  echo "resolve_ns = $&resolve_ns"
   let preamp_gain = m_out1/m_vin1
-  echo "preamp_gain_{$case} = $&preamp_gain"
+  echo "preamp_gain = $&preamp_gain"
   let drift_uv = 1e6*(m_out1 - m_out0)/preamp_gain
-  echo "preamp_drift_uv_{$case} = $&drift_uv"
+  echo "preamp_drift_uv = $&drift_uv"
 end
+echo "decisions_wrong = $&wrong"
 
 * supply current in a quiet cycle
 meas tran m_on avg i(v.xi156_d0u2.vsup) from=163n to=168n

@@ -23,6 +23,7 @@ module kuscal_cosim #(
     reg  [4:0]  load_addr = 5'd0;
     reg  [5:0]  load_data = 6'd0;
     reg  [4:0]  rd_addr = 5'd0;
+    reg         round_on = 1'b0;
 
     wire [5:0]  rd_data;
     wire        busy, cal_clip;
@@ -58,7 +59,9 @@ module kuscal_cosim #(
     );
 
     assign cells_out = cells;
-    assign aux_out   = {trim, en, stb, pre, selb, sela, cal, caldac};
+    // The rounding cell reaches IOUTP only when the bench steers it there,
+    // so that a DC run can measure it
+    assign aux_out   = {trim, en, stb, pre, selb, sela, cal, caldac[6] | round_on, caldac[5:0]};
 
     // Hold the logic in reset until the first command
     // The #0 lets the flops arm on negedge rst_n first, so the outputs are
@@ -232,6 +235,11 @@ module kuscal_cosim #(
                         log_line($sformatf("word %0d %0d", value_a, rd_data));
                     end
                     log_line($sformatf("clip %0d", cal_clip));
+                end else if (tokens[0] == "round") begin
+                    fields(1);
+                    number(1, 0, 1, value_a);
+                    round_on <= value_a[0];
+                    @(posedge clk);
                 end else if (tokens[0] == "idle") begin
                     fields(1);
                     number(1, 0, 100000000, count);

@@ -19,6 +19,8 @@ from model import (
     search_trim,
     search_word,
     transfer,
+    trim_error_steps,
+    word_error_steps,
     worst,
 )
 
@@ -348,3 +350,39 @@ def test_calibrate_needs_cells():
 def test_search_word_bad_arguments(code, trim, previous, message):
     with pytest.raises(ValueError, match=message):
         search_word(BASE, code, trim, previous, Comparator())
+
+
+# Stored results against the ideal ones of the same currents
+def test_trim_error_sign_and_side():
+    mean = 64 * UNIT
+    # L one and a half down-steps above the mean: the stored trim is high
+    assert trim_error_steps(mean, mean + 1.5e-7, 1e-7, 4e-7) == pytest.approx(1.5)
+    # L half an up-step below the mean: the stored trim is low, on the up-step
+    assert trim_error_steps(mean, mean - 2e-7, 1e-7, 4e-7) == pytest.approx(-0.5)
+
+
+def test_trim_error_at_a_range_end_uses_the_other_step():
+    mean = 64 * UNIT
+    assert trim_error_steps(mean, mean + 3e-7, None, 2e-7) == pytest.approx(1.5)
+    assert trim_error_steps(mean, mean - 3e-7, 1e-7, None) == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((64 * UNIT, 64 * UNIT, None, None), "no trim step"),
+    ((64 * UNIT, 64 * UNIT, -1e-7, 1e-7), "step_down must be positive"),
+    ((64 * UNIT, float("nan"), 1e-7, 1e-7), "reference"),
+])
+def test_trim_error_bad_input(arguments, message):
+    with pytest.raises(ValueError, match=message):
+        trim_error_steps(*arguments)
+
+
+def test_word_error_matches_the_ideal_word():
+    for target, stored in ((33.3, 33), (30.8, 32), (33.3, 34)):
+        cells = word_cells(target)
+        assert word_error_steps(cells, CODE, TRIM, PREVIOUS, stored) == pytest.approx(stored - target, abs=1e-9)
+
+
+def test_word_error_bad_stored_word():
+    with pytest.raises(ValueError, match="stored word"):
+        word_error_steps(word_cells(33.0), CODE, TRIM, PREVIOUS, 64)

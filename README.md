@@ -26,14 +26,36 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 
 | block | file | contents |
 |---|---|---|
-| kuscal_array | spice/kuscal_array.spice | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an NMOS switch pair to AP and AN |
+| kuscal_array | spice/kuscal_array.spice, layout/kuscal_array.tcl | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an NMOS switch pair to AP and AN; the drawn core |
 | kuscal_latch | spice/kuscal_latch.spice | latch open while its clock pin is high, cross-coupled keeper and skewed switch drivers |
-| kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u and the I_u/16 rounding cell, on VBL |
+| kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u of 2 x 8 um unit fingers (in series below I_u) and the I_u/16 rounding cell, on VBL |
 | kuscal_bias | spice/kuscal_bias.spice | reference diode on IREF, a 250 uA MSB diode fed five times IREF through 4 um mirrors and decoupled, LVT PMOS feed of the LSB diode with five steered trim legs |
-| kuscal_route | spice/kuscal_route.spice | PMOS output switches, and the calibration path from AP to CALBUS and from AN to VDD |
+| kuscal_route | spice/kuscal_route.spice | PMOS output switches, and the calibration path from AP to CALBUS and from AN to VDD, switched make-before-break |
 | kuscal_cmp | spice/kuscal_cmp.spice | two 65 pF MIM integrators, their switches, a preamp with its own bias that EN switches, StrongARM latch and SR latch |
 | kuscal | spice/kuscal.spice | the top, which wires the blocks and the clock buffer |
 | kuscal_ctrl | rtl/ | code register, decoders, register file, load and read-back port, calibration sequencer |
+
+## Drawn core
+
+The current-source array is drawn by layout/kuscal_array.tcl, a Magic script that
+`make build` runs into build/layout/kuscal_array.gds. The 64 I_u of the lower segments
+(2 x 8 um unit fingers) sit in 16 rows in the centre. Each MSB source is split into two
+halves of two 8 um fingers, placed point-symmetrically above and below them, so every
+MSB cell has its centroid at the centre of the core. A ring of dummy devices surrounds
+the array, the 26 switch pairs sit in rows along the top and bottom edges beside the AP
+and AN buses, and VBM and VBL run up the two centre columns. Every bench of
+signoff/kuscal.toml simulates the array from its capacitance-only extraction, and the
+other blocks from their schematics with estimated wire loads.
+
+![Core layout](doc/kuscal_array_layout.png)
+
+signoff/core.toml holds the array alone: zero DRC errors in the kit's KLayout deck and
+in Magic's full rules, an LVS match of its 78 devices and 57 ports, and the row
+core_rout on the DC output resistance of one MSB cell through its switch, with its drain
+moved from VDD - 0.19 V to VDD - 0.05 V (1.3 Mohm or more). The core is 56.4 x 96.8 um
+(5,498 um^2) with 698 fF of extracted wiring capacitance (`signoff run
+signoff/core.toml`). The picture is made by `make doc/kuscal_array_layout.png` from
+layout/render_png.py.
 
 ## Results
 
@@ -74,6 +96,26 @@ thread. With the six dnl runs and the three tone runs sharing the cores, the dnl
 tt, sample 1, took 62 minutes (2,724 s for the calibration deck of 1,010 cycles, 518 s for
 the DC deck of 176 cycles and 505 s for the step deck of 190 cycles), and the tone run at
 tt took 21 minutes (doc/design_notes.md, "dnl run time").
+
+## Rows of the project's own
+
+Beside the specification's rows, the sign-off holds these, each at tt, ss_cold and
+ff_hot unless the table says otherwise.
+
+| row | bench | limit | reason |
+|---|---|---|---|
+| trim_error | dnl | -1.1 to +1.2 step, both samples | the transistors' stored trim against the ideal trim of the same DC currents, in the step measured beside it |
+| w1_error | dnl | -1.15 to +1.15 step, both samples | the stored code-1 word against the ideal word of the same currents |
+| bias_vbm_en, bias_vbl_en | bias | 50 uV or less | VBM and VBL at the edges of EN and CAL, as a calibration starts and ends |
+| hold_settled | hold | 0.05 LSB or less, both samples | the output in the second cycle after an MSB transition against its value 20 cycles later |
+| cmp_offset | cmp_offset | within +-2 mV at 3 sigma, 20 samples | the comparator's offset, which the trim's range budget allows |
+| cmp_offset_low_supply | cmp_offset | the same, ff_hot at 1.62 V | the comparator's worst crossing |
+| cmp_noise | cmp_noise | 200 uV rms or less | input noise, an estimate from .noise |
+| cmp_decisions, cmp_resolve, cmp_disabled_supply | cmp_decision | 0 wrong, 4 ns, 2,000 nA | decisions at 0.2 uA and 1 uA, resolve time, leakage with EN low |
+| core_rout | core (signoff/core.toml) | 1.3 Mohm or more | an MSB cell's output resistance, because the comparator sees the cells 0.1 to 0.19 V lower than conversion does |
+
+doc/design_notes.md ("Trim and word tolerance") gives the reason for the trim and word
+bounds.
 
 ## Linearity before and after calibration
 

@@ -155,3 +155,108 @@ cycle sooner than a code reaches the cells, so a code held 2 cycles and followed
 load lost its last period, and the window read the next word. A code that a load follows
 is now held 3 cycles, the window ends one period earlier there, and the bench stops if a
 window would open less than a period after its code settles.
+
+## Trim and word tolerance
+
+The dnl bench holds the transistors' stored trim and code-1 word to the ideal results of
+the same die (rows trim_error and w1_error). The DC run measures L at the stored trim and
+at the codes either side of it, every CALDAC bit against word 0 measured just before it,
+and the rounding cell, which the bench steers to IOUTP for this alone. The ideal trim is
+where L meets the MSB mean, and the ideal word is where MSB cell 1 and the CALDAC at that
+word meet L and the CALDAC at word 32, each interpolated in the step measured next to it.
+
+The search's own rounding leaves the trim between -0.70 and +0.80 step of the ideal and
+a word within +-0.75 step. The bounds add 0.4 step to these, the root-sum-square of two
+terms:
+
+| term | size | source |
+|---|---|---|
+| comparator noise at 3 sigma | 0.3 step | 127 uV rms at worst (benches/cmp, schematic) against at least 0.9 mV a trim step or 1.0 mV a CALDAC step, averaged over the two swapped searches |
+| lower drain voltage during a comparison | 0.2 step | 0.14 V across the MSB cell's output resistance of at least 1.77 Mohm (core_rout row, extracted core) is 0.08 uA, against 0.41 uA a trim step and 0.45 uA a CALDAC step |
+
+A transistor trim that ends two steps off, as a kick on the bias once made it do, reads
+at least 1.3 steps and fails. The rounding cell measured 0.049 I_u at tt on the first
+run, 22 % below I_u/16, which moves the trim's span down by about 0.08 step and stays
+inside the tolerance.
+
+## Series CALDAC cells
+
+The 0.5 um and 1 um wide devices of the I_u/4 and I_u/2 cells ran 14 % and 11 % weak at
+tt. These cells are now four and two unit fingers (2 x 8 um) in series. An operating
+point of the nominal devices at tt, with the drain at 1.3 V and the gate from a 62.5 uA
+LSB diode, gives 0.227 I_u and 0.472 I_u, so the stacks still run 9 % and 6 % weak,
+because the upper devices lose gate drive to their raised sources. The excess at the
+major carry falls from 0.6 to about 0.3 step. The DC run at tt in this round measured
+0.225, 0.478, 1.021, 2.044, 4.042 and 8.089 I_u for the six bits (schematic, seed 1).
+
+## Plain ngspice runs without the compatibility mode
+
+A DC run started outside `signoff`, with ngspice's default behaviour, gave the 1 I_u and
+2 I_u cells 9 % and 13 % below the 8 I_u cells. Without `ngbehavior=hsa` ngspice picks
+the kit's model bin by the total width instead of the finger width, so a W=2 and a W=4
+device fall into other bins than the wider ones. `signoff` sets the mode in its own
+.spiceinit (SPICE_USERINIT_DIR), and every figure here comes from runs with it. Point
+SPICE_USERINIT_DIR at a signoff run's spice folder when you run a deck by hand.
+
+## Calibration entry kicked the bias through AN
+
+The first run of the bias bench moved VBL by 192 uV at tt and 2.4 mV at ss_cold, and VBM
+by 217 uV at ss_cold, against 50 uV. EN alone moved neither. The kick came from CAL:
+kuscal_route drove its conversion switches from CAL and its calibration switches from
+an inverted copy, so for about 1.5 ns on CAL's rising edge neither switch of AN
+conducted. At code 0 AN carries every cell, so it fell from 1.42 V to 0.04 V at ss_cold
+and pulled the cells' drains down with it, and the drain capacitance of the sources
+kicked VBM by 21 mV and VBL by 51 mV for an instant. The route now makes before it
+breaks: the conversion switches open only when CAL and a copy delayed by four
+inverters are both high, and the calibration switches close as soon as CAL rises and
+open only when both inverted copies are high. The bias bench then reads 3.7, 12.6 and
+5.0 uV on VBM and 6.7, 19.8 and 2.2 uV on VBL at tt, ss_cold and ff_hot
+(`signoff sim signoff/kuscal.toml bias`, schematic with the extracted core).
+
+## Comparator offset at the low supply
+
+At ff, 85 C and 1.62 V the comparator's offset reached 2.41 mV at 3 sigma over 20
+seeded samples, against 2 mV. The preamp's bias is fed from VDD through a poly resistor,
+so at the low supply it fell to 47.5 uA and the preamp gain fell from 39 to 24, and the
+StrongARM latch's own offset, divided by that gain, took over. The second-stage loads
+are now 1.7 times the bias resistor (about 33.7 kohm), which raises the gain there to
+40, and the latch's input pair is 12/0.3 um in place of 4/0.15 um. The offset is then
+1.31 to 1.40 mV at 3 sigma at every corner and crossing (benches/cmp/README.md), and the
+case is kept as the row cmp_offset_low_supply at ff_hot and 1.62 V. The preamp's
+bandwidth fell from 130 to 200 MHz to 72 to 117 MHz, which leaves up to 60 uV of the last
+window still settling 2 ns before STB. That error follows the window order, which the
+swapped searches cancel.
+
+## Corner crossings
+
+The sign-off corners pair slow with cold and fast with hot. Each block's shortest bench
+was also run once, outside CI, at the crossings that the specification's ranges allow.
+These corners are in benches/crossings.toml, which `make crossings` runs. Outside the
+comparator the DAC holds no resistor or capacitor of the kit, so the passive crossings
+move the comparator alone, and dc and step read the same at ss_cold with passives low
+as at ss_cold.
+
+| crossing | process | VDD | temperature | passives |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ff_hot_low_supply | ff | 1.62 V | 85 C | low |
+| ss_cold_passives_low | ss | 1.62 V | -40 C | low |
+| ff_hot_passives_high | ff | 1.98 V | 85 C | high |
+
+| figure | limit | ss_cold | ff_hot_low_supply | ss_cold_passives_low | ff_hot_passives_high |
+|---|---|---|---|---|---|
+| full-scale current (mA) | 1.9 to 2.1 | 1.925 | 2.011 | 1.925 | 2.081 |
+| settling (ns) | 7 or less | 1.82 | 0.79 | 1.82 | 0.73 |
+| comparator offset, mean and 3 sigma (mV) | 2 or less | 1.31 | 1.40 | 1.34 | 1.27 |
+| comparator input noise (uV rms) | 200 or less | 70 | 117 | 79 | 89 |
+| comparator wrong decisions | 0 | 0 | 0 | 0 | 0 |
+
+The full-scale and settling figures come from `signoff sim benches/crossings.toml dc
+step` on the working tree with the extracted core and the make-before-break route
+(ss_cold from `signoff sim signoff/kuscal.toml dc step --corner ss_cold`). The
+comparator figures come from `signoff sim benches/crossings.toml cmp_offset cmp_noise
+cmp_decision` with the comparator as now drawn. All are from the schematic blocks with
+the extracted core. An earlier pass, with the old comparator and with the MSB diode's
+fingers not yet matched to the cells', missed twice: the comparator's offset at
+ff_hot_low_supply (2.41 mV, note above) and full scale at ss_cold (1.895 mA), which
+came back to 1.925 mA once the cells and the diode had the same 8 um fingers.

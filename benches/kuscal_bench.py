@@ -219,8 +219,11 @@ def output(waves, sequence, label):
 
 
 # DC bench of the cells at one trim code
-def dc_sequence(trim, w1):
-    """Codes that give every cell current, with w[1] and the trim loaded first."""
+def dc_sequence(trim, w1, trim_sides=True):
+    """Codes that give every cell current, with w[1] and the trim loaded first.
+
+    trim_sides adds L at the trim codes either side of the stored one.
+    """
     lines = SETTLE + agreement_codes() + [f"load 16 {trim}", f"load 1 {w1}", f"idle {TRIM_SETTLE}"]
     lines += ["code 0 2 zero"]
     lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
@@ -243,7 +246,7 @@ def dc_sequence(trim, w1):
 
     # Lower segments at the trim codes either side
     for side, code in (("down", trim - 1), ("up", trim + 1)):
-        if 0 <= code <= TRIM_TOP:
+        if trim_sides and 0 <= code <= TRIM_TOP:
             lines += [f"load 16 {code}", f"idle {TRIM_SETTLE}", f"code 0 2 trim_{side}_0", f"code 63 3 trim_{side}_63"]
     return lines
 

@@ -6,14 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-PERIOD = 10e-9
+from waveform import PERIOD, MeasureError, falling_edges, latching_edge, mean, read_waves
+
 SETTLED_PERIODS = 100
 WINDOW_PERIODS = 5
 FULL_SCALE_CODES = 1023
-
-
-class MeasureError(ValueError):
-    pass
 
 
 def read_latch_code(path, label="high"):
@@ -33,48 +30,17 @@ def read_latch_code(path, label="high"):
     return registered
 
 
-def read_waves(path):
+def read_step_waves(path):
     """Time, the output difference and the clock, as wrdata wrote them."""
-    if not path.exists():
-        raise MeasureError(f"{path.name} is missing")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name}: {error}") from None
-    if data.shape[1] != 4 or len(data) < 10 or not np.isfinite(data).all():
-        raise MeasureError(f"{path.name} does not hold two finite vectors")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path.name}: time does not rise")
-    return time, data[:, 1], data[:, 3]
-
-
-def falling_edges(time, clock):
-    half = clock.max() / 2
-    index = np.nonzero((clock[:-1] >= half) & (clock[1:] < half))[0]
-    fraction = (clock[index] - half) / (clock[index] - clock[index + 1])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def mean(time, value, start, end):
-    if not time[0] <= start < end <= time[-1]:
-        raise MeasureError(f"window {start * 1e9:.3f} to {end * 1e9:.3f} ns lies outside the run")
-    inside = (time > start) & (time < end)
-    points = np.concatenate(([start], time[inside], [end]))
-    return float(np.trapezoid(np.interp(points, time, value), points) / (end - start))
+    time, (out, clock) = read_waves(path, 2)
+    return time, out, clock
 
 
 def settling(time, out, clock, registered):
     """Step size, band and the time from the latching edge to the last exit from the band."""
 
     # Find the edge that latches the code
-    # The cells leave their flops one rising edge after the code is registered,
-    # and the latches pass them on at the following falling edge.
-    edges = falling_edges(time, clock)
-    later = edges[edges > registered + PERIOD]
-    if len(later) == 0:
-        raise MeasureError("no falling clock edge after the code was registered")
-    latch = float(later[0])
+    latch = latching_edge(falling_edges(time, clock), registered)
     settled_start = latch + SETTLED_PERIODS * PERIOD
     if time[-1] < settled_start + WINDOW_PERIODS * PERIOD:
         raise MeasureError(f"the run ends before the code has been held {SETTLED_PERIODS + WINDOW_PERIODS} periods")
@@ -107,7 +73,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         registered = read_latch_code(folder / "sequence.log")
-        time, out, clock = read_waves(folder / "step_waves.txt")
+        time, out, clock = read_step_waves(folder / "step_waves.txt")
         step, band, latch, settle = settling(time, out, clock, registered)
     except MeasureError as error:
         print(f"step: error: {error}", file=sys.stderr)

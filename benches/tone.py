@@ -31,7 +31,7 @@ def main():
     runs = Runs()
 
     # DC bench at the reset trim and words
-    dc_lines = dc_sequence(START_TRIM, START_WORD)
+    dc_lines = dc_sequence(START_TRIM, START_WORD, trim_sides=False)
     dc_log, dc_waves = runs.run("dc", dc_lines, CURRENTS[:2])
     cells = cells_from_dc(dc_waves, dc_log, START_TRIM)
     describe_cells(cells, START_TRIM)

@@ -196,7 +196,8 @@ review of those runs. R29 comes from a second reading of the plan.
      - serious
      - VBM from the 250 uA diode of R17. The step bench holds code 1023 for 1 us and
        compares each point with the same clock phase 100 periods later.
-     - the settling row on the extracted core at ss_cold, -40 C and 85 C
+     - the settling row at ss_cold, -40 C and 85 C, in CI on the schematic array; on the
+       extracted core in a run outside CI (signoff/pending, settling-extracted-outside-ci)
    * - R25
      - The comparator matches cells with their drains 0.1 to 0.15 V lower than in
        conversion, and a cell output resistance near 180 kohm puts the chip's own words

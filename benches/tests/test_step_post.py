@@ -54,7 +54,7 @@ def test_exponential_step(tmp_path, monkeypatch, capsys):
 def test_latching_edge(tmp_path):
     print("step: the edge is the falling one a period after the code is registered")
     write_run(tmp_path)
-    time, out, clock = step_post.read_waves(tmp_path / "step_waves.txt")
+    time, out, clock = step_post.read_step_waves(tmp_path / "step_waves.txt")
     step, band, latch, _ = step_post.settling(time, out, clock, REGISTERED)
     assert latch == pytest.approx(LATCH, abs=5e-12)
     assert band == pytest.approx(BAND, rel=1e-3)

@@ -43,9 +43,14 @@ The current-source array is drawn by layout/kuscal_array.tcl, a Magic script tha
 halves of two 8 um fingers, placed point-symmetrically above and below them, so every
 MSB cell has its centroid at the centre of the core. A ring of dummy devices surrounds
 the array, the 26 switch pairs sit in rows along the top and bottom edges beside the AP
-and AN buses, and VBM and VBL run up the two centre columns. Every bench of
-signoff/kuscal.toml simulates the array from its capacitance-only extraction, and the
-other blocks from their schematics with estimated wire loads.
+and AN buses, and VBM and VBL run up the two centre columns.
+
+The benches of signoff/kuscal.toml still simulate the array's schematic, with the
+wiring capacitance of its extraction placed on the top level, and every other block from
+its schematic with estimated wire loads. The extracted netlist made a clock cycle of the
+whole DAC 1.3 to 2.1 times dearer, which would take the six dnl runs past CI's time limit
+(doc/design_notes.md, "Extracted core in the whole-DAC benches"), so this stands in
+signoff/pending.
 
 ![Core layout](doc/kuscal_array_layout.png)
 

@@ -260,3 +260,23 @@ the extracted core. An earlier pass, with the old comparator and with the MSB di
 fingers not yet matched to the cells', missed twice: the comparator's offset at
 ff_hot_low_supply (2.41 mV, note above) and full scale at ss_cold (1.895 mA), which
 came back to 1.925 mA once the cells and the diode had the same 8 um fingers.
+
+## Extracted core in the whole-DAC benches
+
+With the array's layout key in signoff/kuscal.toml, every bench simulated the extracted
+core: 288 devices, because Magic extracts each finger and each dummy as its own device,
+and 696 capacitors, against 78 devices in the schematic. In the first CI run of that
+tree the calibration decks ran at 5.7 s a clock cycle with eight runs sharing the cores,
+against 2.7 s with the schematic array, so each dnl run would have taken over 100
+minutes and CI over its 120-minute limit. That run was stopped after 53 minutes. A
+50-cycle piece of the same calibration deck, three runs at once, took 163 s with the
+extracted core, 148 s without its shorted dummies, 146 s without its capacitors and 101 s
+with the schematic array; the matrix load time grew by 27 % and the factor time by 35 %.
+
+The benches of signoff/kuscal.toml therefore simulate the array's schematic, with the
+wiring capacitance of the extraction (60 fF on AP and AN, 105 fF on VBM, 170 fF on VBL)
+on the top level. signoff/core.toml judges the extracted core on its own, and settling
+on the extracted core was met in a run outside CI: 1.82 ns at ss_cold, -40 C, and 0.86 ns
+at 85 C (`signoff sim signoff/kuscal.toml step --corner ss_cold` with the layout key).
+Both stand in signoff/pending. The crossings of the note above were run with the
+extracted core, before the top level carried the array's wire load.

@@ -40,21 +40,24 @@ XPD NP NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=65.1 L=4 nf=8
 + ad=4.72 as=4.72 pd=36.87 ps=36.87
 
 * fixed leg, 0.95 I_L0 into the LSB diode (294.5 units)
-XPF VBL NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=123.7 L=4 nf=16
-+ ad=8.97 as=8.97 pd=70.5 ps=70.5
+XPF VBL NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=122.6 L=4 nf=16
++ ad=8.89 as=8.89 pd=69.9 ps=69.9
 
 * trim legs, 1 to 16 units of 0.1 I_L0 / 31
-* each leg is steered to VBL or dumped to VSS and never cut off
+* each leg is steered to VBL or dumped to VSS and never cut off. Every leg is
+* built of 0.42 um fingers, because a 0.42 um finger carries 9 to 16 % more
+* current per um than a wide one, and legs of one wide finger made the law
+* fall at the carry from 15 to 16.
 XPT0 NT0 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPT1 NT1 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPT2 NT2 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=4 nf=1
-+ ad=0.487 as=0.487 pd=3.94 ps=3.94
-XPT3 NT3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=1
-+ ad=0.974 as=0.974 pd=7.3 ps=7.3
-XPT4 NT4 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.72 L=4 nf=1
-+ ad=1.949 as=1.949 pd=14.02 ps=14.02
+XPT1 NT1 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4 nf=2
++ ad=0.122 as=0.244 pd=1.42 ps=2.84
+XPT2 NT2 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.68 L=4 nf=4
++ ad=0.244 as=0.366 pd=2.84 ps=4.26
+XPT3 NT3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3.36 L=4 nf=8
++ ad=0.488 as=0.61 pd=5.68 ps=7.1
+XPT4 NT4 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6.72 L=4 nf=16
++ ad=0.976 as=1.098 pd=11.36 ps=12.78
 
 * trim steering
 XSA0 VBL TB0 NT0 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1

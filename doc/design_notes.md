@@ -171,7 +171,7 @@ terms:
 
 | term | size | source |
 |---|---|---|
-| comparator noise at 3 sigma | 0.3 step | 127 uV rms at worst (benches/cmp, schematic) against at least 0.9 mV a trim step or 1.0 mV a CALDAC step, averaged over the two swapped searches |
+| comparator noise at 3 sigma | 0.3 step | 117 uV rms at worst, at ff, 85 C and 1.62 V (benches/cmp/README.md, schematic), against at least 0.9 mV a trim step or 1.0 mV a CALDAC step, averaged over the two swapped searches |
 | lower drain voltage during a comparison | 0.2 step | 0.14 V across the MSB cell's output resistance of at least 1.77 Mohm (core_rout row, extracted core) is 0.08 uA, against 0.41 uA a trim step and 0.45 uA a CALDAC step |
 
 A transistor trim that ends two steps off, as a kick on the bias once made it do, reads

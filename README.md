@@ -64,43 +64,72 @@ layout/render_png.py.
 
 ## Results
 
-No block is drawn yet, so every figure below comes from the schematic, with every MOS
-carrying its junction areas and the estimated wire loads. Every figure comes from the CI
-run of commit 3637fee (`.ci/run` on a clean clone with an empty HOME, which runs `signoff
-run signoff/kuscal.toml`), with the bench named in the last column. Runs of the same
-benches with `signoff sim` on commit f5a1ef9, which holds the same circuits, gave the same
-figures to the last digit. The corners are tt (1.8 V, 27 C), ss_cold (ss,
-1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Samples 1 and
-2 are the seeded mismatch draws.
+The figures below come from the clean-clone CI run of commit b9e057b (`.ci/run` with an
+empty HOME, which runs `signoff run` on signoff/core.toml and signoff/kuscal.toml). In
+that run the array is simulated from its schematic with the wiring capacitance of its
+extraction on the top level, and every other block from its schematic with estimated
+wire loads, so the whole-DAC figures are from the schematic. The corners are tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
+low). Samples 1 and 2 are the seeded mismatch draws.
 
-| row | specification | result | source |
+That run ended SIGNOFF FAIL. At tt, sample 1, the DC run found L lower at trim code 16
+than at 15, so the trim law was not monotonic there, and the dnl command stopped with an
+error. The trim legs are now built of unit fingers (commit ce1b758,
+doc/design_notes.md, "Trim law falling at its carry"), which an operating-point sweep of
+the bias shows monotonic with steps of 0.36 to 0.37 % of L. No CI run of ce1b758 has
+been made yet, so tt, sample 1, has no dnl figures in the table.
+
+| row | limit | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.184 and 0.146 LSB; ss_cold 0.148 and 0.307 LSB; ff_hot 0.182 and 0.188 LSB | schematic, dnl bench |
-| dnl_raw | printed | tt 0.966 and 1.054 LSB; ss_cold 1.179 and 1.124 LSB; ff_hot 0.832 and 0.841 LSB | schematic, dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | tt 0.005 and 0.008 LSB; ss_cold 0.004 and 0.009 LSB; ff_hot 0.010 and 0.012 LSB | model and schematic, dnl bench |
-| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 68.0 dBc; ss_cold 68.9 dBc; ff_hot 67.7 dBc | schematic, tone bench |
-| power | <= 9 mW at tt | 4.98 mW at tt | schematic, tone bench |
-| fs_current | 2 mA +- 5 % | tt 2.010 mA; ss_cold 1.934 mA; ff_hot 2.070 mA | schematic, dc bench |
-| settling | <= 7 ns on the extracted core | 1.20 ns at ss_cold -40 C, 0.98 ns at 85 C | schematic, step bench; met on the schematic only, listed in signoff/pending until the core is extracted |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt sample 2 0.241 LSB; ss_cold 0.222 and 0.250 LSB; ff_hot 0.226 and 0.160 LSB | schematic, dnl bench |
+| dnl_raw | printed | tt sample 2 1.118 LSB; ss_cold 1.080 and 1.234 LSB; ff_hot 0.847 and 0.876 LSB | schematic, DC run of the dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | 0.006 to 0.008 LSB in the five runs | model and schematic, dnl bench |
+| trim_error | -1.1 to +1.2 step | -0.51 to +0.21 step in the five runs | schematic, dnl bench |
+| w1_error | -1.15 to +1.15 step | -0.73 to +0.37 step in the five runs | schematic, dnl bench |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.4 dBc; ss_cold 68.4 dBc; ff_hot 68.6 dBc | schematic, tone bench |
+| power | <= 9 mW at tt | 4.98 mW | schematic, tone bench |
+| fs_current | 2 mA +- 5 % | tt 2.012 mA; ss_cold 1.937 mA; ff_hot 2.071 mA | schematic, dc bench |
+| settling | <= 7 ns on the extracted core | 1.06 ns at ss_cold -40 C, 0.88 ns at 85 C; on the extracted core, outside CI, 1.82 and 0.86 ns | schematic, step bench; extracted core, `signoff sim` with the layout key (signoff/pending) |
+| bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 2.6 to 8.9 uV; VBL 2.2 to 10.9 uV | schematic, bias bench |
+| hold_settled | <= 0.05 LSB | tt 0.0047 and 0.0045 LSB (the row ran at tt alone in that run; it now runs at every corner) | schematic, hold bench |
+| cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.36 to 1.40 mV | schematic, cmp_offset bench, 20 samples |
+| cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
+| cmp_decisions, cmp_resolve, cmp_disabled_supply | 0, <= 4 ns, <= 2,000 nA | 0; 0.32 to 0.72 ns; 4 to 1,382 nA | schematic, cmp_decision bench |
+| core_rout | >= 1.3 Mohm | tt 2.18, ss_cold 2.31, ff_hot 1.77 Mohm | extracted core, signoff/core.toml |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
 | flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
 
-The transistors' trim and code-1 word agree with the model's own search on the DC
-currents of the same die within one code: trims 14 and 10 at tt (model 14 and 10), 10 and
-5 at ss_cold (model 9 and 5), 18 and 14 at ff_hot (model 18 and 13), with cal_clip 0 in
-every run.
+The transistors' trims were 15 and 10 at tt, 10 and 5 at ss_cold, and 18 and 14 at
+ff_hot, with cal_clip 0 in every run, and the model's own search on the same DC currents
+agreed within one code.
 
 The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
 Liberty), against a budget of 1,500.
 
-The whole CI run named above took 67 minutes (4,035 s) on the 8-core machine, against an
-aim of 30 minutes, and `signoff run` took 3,923 s of it. The six dnl runs set that time,
-because each is about 1,380 clock cycles of the whole DAC on transistors in one ngspice
-thread. With the six dnl runs and the three tone runs sharing the cores, the dnl run at
-tt, sample 1, took 62 minutes (2,724 s for the calibration deck of 1,010 cycles, 518 s for
-the DC deck of 176 cycles and 505 s for the step deck of 190 cycles), and the tone run at
-tt took 21 minutes (doc/design_notes.md, "dnl run time").
+## CI time
+
+The CI run named above took 64 minutes (3,827 s) on the 8-core machine, and `signoff run
+signoff/kuscal.toml` took 3,696 s of it. The aim of 30 minutes is missed. Each dnl run
+is about 1,390 clock cycles of the whole DAC on transistors in one ngspice thread (1,010
+for the calibration deck, 255 for the DC deck, 125 for the step deck), and the six of
+them set the time. The times of each bench, from the run folders of that report:
+
+| bench | runs | longest run | all runs together |
+|---|---|---|---|
+| dnl | 6 | 3,696 s (tt, sample 2: 2,542 s calibration, 630 s DC, 307 s steps) | 20,998 s |
+| tone | 3 | 1,219 s | 3,502 s |
+| step | 2 | 470 s | 934 s |
+| hold | 2 | 400 s | 750 s |
+| cmp_offset | 80 | 15 s | 849 s |
+| bias | 3 | 175 s | 513 s |
+| dc | 3 | 79 s | 214 s |
+| cmp_decision | 3 | 44 s | 127 s |
+| cmp_noise, logic | 3 and 1 | 4 s | 10 s |
+
+signoff/core.toml took under a minute, and the planted fault's dc runs 63 s. With the
+hold row at every corner, four more hold runs of about 7 minutes each join the benches
+that share the two cores the dnl runs leave free.
 
 ## Rows of the project's own
 
@@ -124,44 +153,47 @@ bounds.
 
 ## Linearity before and after calibration
 
-The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 1, from
-the dnl bench in the run named above, with every word at its centre (raw), with the
-transistors' trim and code-1 word and the model's words 2 to 15 (calibrated), and the
-model's own figure for the calibrated words. The figures are from the schematic. The
-stored words were 32 35 34 38 38 39 37 39 38 39 39 38 35 36 34 31.
+The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 2,
+from the dnl bench in the CI run of commit b9e057b: with every word at its centre (raw,
+from the DC run's differential steps), with the transistors' trim and code-1 word and the
+model's words 2 to 15 (calibrated, stepped on transistors), and the model's own figure
+for the calibrated words. The figures are from the schematic. The stored trim was 10 and
+the words were 32 33 33 35 33 34 31 31 31 27 27 27 24 26 27 22.
 
 | transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
 |---|---|---|---|
-| 1 | -0.586 | +0.081 | +0.081 |
-| 2 | +0.247 | +0.029 | +0.027 |
-| 3 | -0.965 | +0.052 | +0.051 |
-| 4 | +0.019 | +0.019 | +0.020 |
-| 5 | -0.389 | -0.170 | -0.166 |
-| 6 | +0.349 | -0.097 | -0.095 |
-| 7 | -0.578 | -0.131 | -0.132 |
-| 8 | +0.145 | -0.073 | -0.076 |
-| 9 | -0.258 | -0.039 | -0.036 |
-| 10 | -0.073 | -0.072 | -0.073 |
-| 11 | +0.295 | +0.077 | +0.073 |
-| 12 | +0.834 | +0.036 | +0.041 |
-| 13 | -0.304 | +0.049 | +0.044 |
-| 14 | +0.535 | -0.035 | -0.035 |
-| 15 | +0.567 | -0.183 | -0.187 |
+| 1 | -0.145 | +0.082 | +0.079 |
+| 2 | +0.036 | +0.037 | +0.038 |
+| 3 | -0.530 | -0.059 | -0.058 |
+| 4 | +0.299 | -0.170 | -0.169 |
+| 5 | -0.216 | +0.029 | +0.034 |
+| 6 | +0.524 | -0.232 | -0.237 |
+| 7 | -0.127 | -0.125 | -0.124 |
+| 8 | +0.040 | +0.042 | +0.042 |
+| 9 | +0.972 | -0.037 | -0.037 |
+| 10 | -0.243 | -0.241 | -0.241 |
+| 11 | -0.013 | -0.010 | -0.011 |
+| 12 | +0.619 | -0.076 | -0.071 |
+| 13 | -0.432 | +0.041 | +0.040 |
+| 14 | -0.209 | +0.021 | +0.015 |
+| 15 | +1.118 | -0.097 | -0.094 |
 
 ## Set-up
 
-kuscal needs ngspice 45 with d_cosim and Icarus Verilog 13, Yosys, Python 3 with numpy
-and pytest, and `signoff`, the project's sign-off command, all on PATH, with the SKY130
+kuscal needs ngspice 45 with d_cosim and Icarus Verilog 13, Yosys, Magic, Python 3 with
+numpy and pytest, and `signoff`, the project's sign-off command, all on PATH, with the SKY130
 kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up and
 checking:
 
 ```
-make typical      # builds the co-simulation images and runs the dnl bench at tt
+make typical      # builds the co-simulation images and the core, and runs the dnl bench at tt
 .ci/run           # installs what the project uses, then runs make test
 ```
 
 `make test` runs the measurement and model tests, the co-simulation smoke test and
-`signoff run` on every configuration in signoff/. Only the last line of `signoff run`,
+`signoff run` on every configuration in signoff/. `make crossings` runs the shortest
+benches at the corner crossings once, outside CI (doc/design_notes.md, "Corner
+crossings"). Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off. While rows or parts stand in signoff/pending the last line is
 SIGNOFF OPEN, and CI prints that list.
 

@@ -280,3 +280,18 @@ on the extracted core was met in a run outside CI: 1.82 ns at ss_cold, -40 C, an
 at 85 C (`signoff sim signoff/kuscal.toml step --corner ss_cold` with the layout key).
 Both stand in signoff/pending. The crossings of the note above were run with the
 extracted core, before the top level carried the array's wire load.
+
+## Trim law falling at its carry
+
+In the CI run of commit b9e057b the dnl command stopped at tt, sample 1: the transistors'
+trim ended at 15, and the DC run found L 0.13 % lower at code 16 than at 15. The five trim
+legs were single fingers 0.42 to 6.72 um wide, and a 0.42 um finger carries 9 to 16 %
+more current per um than a wide one, so the four small legs together outweighed the
+16-unit leg. An operating-point sweep of the nominal bias at tt gave steps of 0.37 % of
+L for the small legs, 0.13 % at the carry from 7 to 8 and -0.13 % at the carry from 15
+to 16. Every leg is now built of 0.42 um fingers (one to sixteen), and the fixed leg is
+0.9 % narrower to keep L at code 16 where it was. The same sweep then gives steps of 0.36
+to 0.37 % at every code and a range of -5.9 % to +5.6 % about code 16 (a plain ngspice
+operating point of kuscal_bias with the kit's compatibility mode, not a committed bench).
+The dnl command's own check, which stops when L does not move with the trim code, found
+the fault; the trim_error row would otherwise have judged a trim against a wrong step.

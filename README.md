@@ -76,8 +76,11 @@ That run ended SIGNOFF FAIL. At tt, sample 1, the DC run found L lower at trim c
 than at 15, so the trim law was not monotonic there, and the dnl command stopped with an
 error. The trim legs are now built of unit fingers (commit ce1b758,
 doc/design_notes.md, "Trim law falling at its carry"), which an operating-point sweep of
-the bias shows monotonic with steps of 0.36 to 0.37 % of L. No CI run of ce1b758 has
-been made yet, so tt, sample 1, has no dnl figures in the table.
+the bias shows monotonic with steps of 0.36 to 0.37 % of L. The clean-clone CI run of
+commit 2c451e6, which carries that fix, ended SIGNOFF OPEN (only the model and flow rows
+open) in 3,623 s, with calibrated DNL of 0.148 and 0.170 LSB at tt, 0.199 and 0.246 LSB
+at ss_cold and 0.239 and 0.106 LSB at ff_hot, trim errors of -0.42 to +0.17 step, word
+errors of -0.89 to -0.03 step and cal_clip 0 in every run (schematic).
 
 | row | limit | result | source |
 |---|---|---|---|

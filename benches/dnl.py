@@ -17,6 +17,7 @@ from kuscal_bench import (
     check_agreement,
     describe_cells,
     dc_sequence,
+    integrator_farads,
     output,
     trim_steps,
 )
@@ -28,7 +29,6 @@ CURRENTS = ["i(vloadp)", "i(vloadn)"]
 INTEGRATORS = ["v(xdut.xcmp.inta)", "v(xdut.xcmp.intb)"]
 TRIM_CYCLES = 520
 WORD_CYCLES = 432
-INTEGRATOR_FARADS = 65e-12
 
 
 def step_codes(tag):
@@ -94,8 +94,9 @@ def main():
 
     # Integrator drop against the DC currents
     window_current = cells.msb[0] + cells.caldac_current(32, trim)
-    expected = 15 * PERIOD * window_current / INTEGRATOR_FARADS
-    print(f"integrator drop = {drop * 1e3:.2f} mV, 15 cycles x {window_current * 1e6:.2f} uA / 65 pF "
+    farads = integrator_farads(runs)
+    expected = 15 * PERIOD * window_current / farads
+    print(f"integrator drop = {drop * 1e3:.2f} mV, 15 cycles x {window_current * 1e6:.2f} uA / {farads * 1e12:.2f} pF "
           f"= {expected * 1e3:.2f} mV (ratio {drop / expected:.4f})", flush=True)
 
     # Stored trim and code-1 word against the ideal ones of the same currents
@@ -142,6 +143,8 @@ def main():
     print(f"w1_error_steps = {w1_error:.4f}")
     print(f"integrator_drop_mv = {drop * 1e3:.3f}")
     print(f"integrator_expected_mv = {expected * 1e3:.3f}")
+    print(f"integrator_pf = {farads * 1e12:.3f}")
+    print(f"integrator_ratio = {drop / expected:.4f}")
     print(f"dnl_raw_lsb = {worst(raw).magnitude:.4f}")
     print(f"dnl_cal_lsb = {worst(calibrated).magnitude:.4f}")
     print(f"model_gap_lsb = {gap.max():.4f}")

@@ -99,19 +99,58 @@ class Runs:
         (folder / "deck.sp").write_text(self.deck(name, cycles * PERIOD, saves))
 
         print(f"{name}: {cycles} cycles at {self.corner}", flush=True)
-        with open(folder / "ngspice.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                  stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-        text = (folder / "ngspice.log").read_text(errors="replace")
-        errors = [line for line in text.splitlines()
-                  if re.search(r"(?i)\berror\b|aborted|timestep too small|singular", line)]
-        if done.returncode != 0 or errors or not (folder / "waves.txt").exists():
-            detail = errors[0] if errors else f"exit {done.returncode}"
-            raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'}")
+        text = run_ngspice(folder, name, "waves.txt")
         seconds = re.search(r"(?i)transient analysis time\s*=\s*([\d.]+)", text)
         if seconds:
             print(f"{name}: transient took {float(seconds[1]):.0f} s", flush=True)
         return Sequence(folder / "kuscal_seq.log"), Waves(folder / "waves.txt", saves)
+
+
+def run_ngspice(folder, name, output=None):
+    """Run folder/deck.sp in batch mode; any error, or a missing output file, fails the run."""
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
+                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines()
+              if re.search(r"(?i)\berror\b|aborted|timestep too small|singular", line)]
+    if done.returncode != 0 or errors or (output and not (folder / output).exists()):
+        detail = errors[0] if errors else f"exit {done.returncode}"
+        raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'}")
+    return text
+
+
+def integrator_farads(runs, drop=0.17, frequency=1e6):
+    """Capacitance at INTA at the corner, with the comparator idle and INTA below VDD by drop.
+
+    The kit's MIM moves by about 10 % over the corners, so the integrator
+    drop is compared with this rather than with the drawn 65 pF.
+    """
+    folder = runs.folder / "integrator"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [
+        "* kuscal integrator capacitance",
+        f'.include "{runs.header}"',
+        f'.include "{runs.netlist}"',
+        "VDD vdd 0 {vdd}",
+        "RPRE 0 pre 100", "RSELA 0 sela 100", "RSELB 0 selb 100", "RSTB 0 stb 100", "REN vdd en 100",
+        "CDAC calbus 0 500f",
+        "XCMP calbus sela selb pre stb en cmp vdd 0 kuscal_cmp",
+        f"VLEVEL xcmp.inta 0 dc {runs.vdd - drop:.4f} ac 1",
+        ".control",
+        "set num_threads=1",
+        f"ac lin 1 {frequency:g} {frequency:g}",
+        f"let integrator_farads = abs(imag(i(vlevel)))/(2*pi*{frequency:g})",
+        "print integrator_farads",
+        ".endc",
+        ".end",
+    ]
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+    text = run_ngspice(folder, "integrator")
+    values = re.findall(r"(?m)^integrator_farads\s*=\s*([-+0-9.eE]+)\s*$", text)
+    if len(values) != 1 or not 1e-12 < float(values[0]) < 1e-9:
+        raise BenchError(f"integrator run printed no usable capacitance; see {folder / 'ngspice.log'}")
+    return float(values[0])
 
 
 def cycles_of(lines):

@@ -60,6 +60,10 @@ def main():
                        - tone_waves.average("i(vloadn)", start, start + PERIOD))
     sfdr = sfdr_dbc(np.array(samples), SIGNAL_BIN)
 
+    # Keep the record for the datasheet's spectrum
+    np.savetxt(runs.folder / "tone_record.txt", np.array(samples),
+               header=f"I_P - I_N in A, period means of a {SAMPLES}-sample tone at bin {SIGNAL_BIN}, {runs.corner}")
+
     # Analog supply over the same 128 periods
     _, first_edge, _ = tone_log.codes[f"tone{LEAD_IN}"]
     start = first_edge + 1.5 * PERIOD

@@ -43,22 +43,25 @@ review of those runs. R29 comes from a second reading of the plan.
      - Every control goes through a kuscal_latch, the array idles on AN for two cycles on
        each side of a window, and SELA and SELB change only while it idles.
      - the logic bench checks every calibration cycle against the window table; the dnl
-       bench prints one window's integrator drop beside 15 cycles x I / C
+       bench prints one window's integrator drop beside 15 cycles x I / C, with C read
+       from the kit's MIM at the corner (integrator_ratio)
    * - R4
      - A 4 mV comparator offset is 5 to 6 trim codes, so a trim search pins at 0 or 31
        near a range end and nothing flags it.
      - serious
      - Comparator offset budget of 2 mV at 3 sigma, trim range of +-5 %, and cal_clip set
        when either trim search ends at 0 or 31.
-     - logic bench cases "trim clip high" and "trim clip low"; the model's clip rate is
-       not yet covered (model bench)
+     - logic bench cases "trim clip high" and "trim clip low"; the model bench's clip
+       rate over 500 dies at every corner, with the comparator offset and noise of its own
+       seeded comparator runs
    * - R5
      - At ss_cold the MSB sigma(I)/I grows to 1.35 % and the 3 sigma walk clips the CALDAC
        range.
      - serious
      - MSB source of 32 x 1 um, 0.8 % at ss -40 C in a 60-device Monte Carlo of the kit's
        mismatch model.
-     - not yet covered: the model bench's clip rate at each corner
+     - the model bench's clip rate at every corner (500 dies, with sigma(I)/I from its own
+       24 seeded copies of the array)
    * - R6
      - The model built words 2 to 15 from its own trim and code-1 word, which moves every
        transition by up to 0.25 LSB, beyond model_gap.
@@ -78,7 +81,7 @@ review of those runs. R29 comes from a second reading of the plan.
      - serious
      - ULSB cells of 16 x 8 um and LLSB and dummy units of 2 x 8 um, INL budgeted as a
        model percentile.
-     - not yet covered: the inl_yield row (model bench)
+     - the inl_yield row at every corner (model bench, 500 dies)
    * - R9
      - The sign-off run did not fit 30 minutes.
      - serious
@@ -88,8 +91,10 @@ review of those runs. R29 comes from a second reading of the plan.
    * - R10
      - The claim of 250 times less gate area used the textbook 3 sigma bound.
      - minor
-     - The claim is now about 15 times, to be measured by the model.
-     - not yet covered: the model bench
+     - The claim is about 15 times, as measured by the model: the bench finds the MSB
+       sigma(I)/I at which a design without trim or CALDAC reaches the same INL and DNL
+       yield.
+     - the model bench's msb_area_ratio at every corner (printed)
    * - R11
      - At ff_hot with the MIM low a window drops an integrator by 0.41 V, past the 0.35 V
        that the switches were budgeted for.
@@ -105,7 +110,8 @@ review of those runs. R29 comes from a second reading of the plan.
      - A PMOS diode in the LSB bias leaves its trim legs 0.3 V at ss -40 C and 1.62 V.
      - minor
      - The LSB feed uses pfet_01v8_lvt for its diode and legs.
-     - not yet covered: the bias bench at ss_cold
+     - the bias bench's rows and the fs_current row at ss_cold; the model bench's trim
+       law at ss_cold (monotonic, which it checks)
    * - R14
      - With a fixed comparator offset the swapped pair and rounding cell leave a mean word
        error of -0.25 to +0.25 step, not zero. With nominal cells and no offset every
@@ -207,7 +213,9 @@ review of those runs. R29 comes from a second reading of the plan.
        the extracted core (lowest at ff_hot), so the lower drain voltage moves a cell by
        0.08 uA at most, which the tolerance of the trim and word rows covers.
      - the core_rout row of signoff/core.toml (1.3 Mohm or more, extracted core, every
-       corner); the w1_error row
+       corner); the w1_error row; the model bench calibrates its dies on the cells as the
+       comparator sees them (drain 0.17 V below VDD) and converts with the conversion
+       drain
    * - R26
      - Long holds and extra DC codes in the dnl chain push CI past its budget.
      - serious

@@ -183,3 +183,71 @@ def mismatched_cells(seed, sigma_msb, sigma_unit, trim_law=None, lsb_gain=1.0):
         rounding=float(spread(nominal.rounding, ROUNDING_WEIGHT, sigma_unit)),
         trim_law=nominal.trim_law,
     )
+
+
+@dataclass(frozen=True, eq=False)
+class CellSpread:
+    """Relative mismatch sigma of each cell kind.
+
+    llsb and caldac hold one sigma for each of their cells. bias is the
+    sigma of the ratio between the MSB bias and VBL, which moves every MSB
+    cell of a die together.
+    """
+
+    msb: float
+    ulsb: float
+    llsb: np.ndarray
+    dummy: float
+    caldac: np.ndarray
+    rounding: float
+    bias: float = 0.0
+
+    def __post_init__(self):
+        checked = {
+            "msb": numeric_scalar("msb sigma", self.msb),
+            "ulsb": numeric_scalar("ulsb sigma", self.ulsb),
+            "llsb": numeric_array("llsb sigma", self.llsb, len(LLSB_WEIGHTS)),
+            "dummy": numeric_scalar("dummy sigma", self.dummy),
+            "caldac": numeric_array("caldac sigma", self.caldac, len(CALDAC_WEIGHTS)),
+            "rounding": numeric_scalar("rounding sigma", self.rounding),
+            "bias": numeric_scalar("bias sigma", self.bias),
+        }
+        for name, value in checked.items():
+            if np.any(np.asarray(value) < 0):
+                raise ValueError(f"{name} sigma must not be negative")
+            object.__setattr__(self, name, value)
+
+    def scaled(self, factor):
+        """The same spread with every sigma times factor, as a gate area 1/factor^2 would give."""
+        factor = numeric_scalar("factor", factor)
+        if factor < 0:
+            raise ValueError(f"factor must not be negative, got {factor}")
+        return CellSpread(self.msb * factor, self.ulsb * factor, self.llsb * factor, self.dummy * factor,
+                          self.caldac * factor, self.rounding * factor, self.bias * factor)
+
+
+def draw_cells(nominal, spread, generator):
+    """One die: every cell of nominal times (1 + sigma z), z standard normal.
+
+    The MSB cells also share one factor (1 + bias z), the bias mirrors'
+    mismatch. Draws are taken in field order, so a generator's state always
+    gives the same die.
+    """
+    if not isinstance(nominal, Cells):
+        raise ValueError(f"nominal must be a Cells set, got {type(nominal).__name__}")
+    if not isinstance(spread, CellSpread):
+        raise ValueError(f"spread must be a CellSpread, got {type(spread).__name__}")
+
+    def spread_out(currents, sigma):
+        return currents * (1 + sigma * generator.standard_normal(np.shape(currents)))
+
+    msb = spread_out(nominal.msb, spread.msb) * (1 + spread.bias * generator.standard_normal())
+    return Cells(
+        msb=msb,
+        ulsb=spread_out(nominal.ulsb, spread.ulsb),
+        llsb=spread_out(nominal.llsb, spread.llsb),
+        dummy=float(spread_out(nominal.dummy, spread.dummy)),
+        caldac=spread_out(nominal.caldac, spread.caldac),
+        rounding=float(spread_out(nominal.rounding, spread.rounding)),
+        trim_law=nominal.trim_law,
+    )

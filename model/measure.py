@@ -90,6 +90,42 @@ def sfdr_dbc(samples, signal_bin):
     return float(10 * np.log10(fundamental / spur))
 
 
+def snr_db(samples, signal_bin, harmonics=5, noise_variance=0.0):
+    """SNR in dB of a coherent record, with no window.
+
+    Noise is every bin from 1 to N/2 but the signal and its harmonics 2 to
+    harmonics (folded into the first Nyquist zone), plus noise_variance, a
+    mean-square noise of each sample that the record does not carry.
+    """
+    record = numeric_array("samples", samples)
+    count = record.size
+    if count < 4 or count & (count - 1):
+        raise ValueError(f"record length must be a power of two of at least 4, got {count}")
+    signal_bin = integer_code("signal_bin", signal_bin, count // 2)
+    if not 0 < signal_bin < count // 2:
+        raise ValueError(f"signal_bin must lie strictly inside 0..{count // 2}, got {signal_bin}")
+    harmonics = integer_code("harmonics", harmonics, count)
+    noise_variance = numeric_scalar("noise_variance", noise_variance)
+    if noise_variance < 0:
+        raise ValueError(f"noise_variance must not be negative, got {noise_variance}")
+
+    # Mean-square power in each one-sided bin
+    power = np.abs(np.fft.rfft(record)) ** 2 / count**2
+    power[1 : count // 2] *= 2
+
+    # Leave out DC, the signal and its folded harmonics
+    excluded = {0, signal_bin}
+    for order in range(2, harmonics + 1):
+        folded = (order * signal_bin) % count
+        excluded.add(min(folded, count - folded))
+    noise = power[[k for k in range(power.size) if k not in excluded]].sum() + noise_variance
+    if power[signal_bin] == 0:
+        raise ValueError(f"record has no power at signal bin {signal_bin}")
+    if noise == 0:
+        return math.inf
+    return float(10 * np.log10(power[signal_bin] / noise))
+
+
 def coherent_tone_codes(samples=128, signal_bin=13, margin=4):
     """Codes of a coherent full-scale sine about mid-scale, kept margin codes from the rails."""
     samples = integer_code("samples", samples, 1 << 20)

@@ -14,8 +14,13 @@ def msb_transition_codes():
     return at - 1, at
 
 
-def transfer(cells, trim, words):
-    """Differential output I_P - I_N in amperes for codes 0..1023."""
+def cell_states(cells, trim, words):
+    """Which switched cells sit on IOUTP at each code, and their currents.
+
+    Returns (states, currents): states is a 1024 x 28 array of 0 and 1 over
+    the MSB, ULSB, LLSB and CALDAC cells in that order, and currents holds
+    those cells at the trim. The dummy and the rounding cell stay on IOUTN.
+    """
     if not isinstance(cells, Cells):
         raise ValueError(f"cells must be a Cells set, got {type(cells).__name__}")
     trim = integer_code("trim", trim, TRIM_TOP)
@@ -29,18 +34,21 @@ def transfer(cells, trim, words):
     ulsb_code = (codes >> 3) & 7
     llsb_code = codes & 7
 
-    # Sum the cells steered to IOUTP
-    msb_sum = np.concatenate(([0.0], np.cumsum(cells.msb)))
-    ulsb_sum = np.concatenate(([0.0], np.cumsum(cells.ulsb_at(trim))))
+    # Thermometer, binary and CALDAC bits
+    msb_bits = np.arange(MSB_COUNT)[None, :] < msb_code[:, None]
+    ulsb_bits = np.arange(len(cells.ulsb))[None, :] < ulsb_code[:, None]
     llsb_bits = (llsb_code[:, None] >> np.arange(len(LLSB_WEIGHTS))) & 1
     caldac_bits = (words[msb_code][:, None] >> np.arange(len(CALDAC_WEIGHTS))) & 1
-    positive = (
-        msb_sum[msb_code]
-        + ulsb_sum[ulsb_code]
-        + llsb_bits @ cells.llsb_at(trim)
-        + caldac_bits @ cells.caldac_at(trim)
-    )
+    states = np.hstack((msb_bits, ulsb_bits, llsb_bits, caldac_bits)).astype(int)
+    currents = np.concatenate((cells.msb, cells.ulsb_at(trim), cells.llsb_at(trim), cells.caldac_at(trim)))
+    return states, currents
 
-    # Everything else, dummy and rounding cell included, is on IOUTN
+
+def transfer(cells, trim, words):
+    """Differential output I_P - I_N in amperes for codes 0..1023."""
+    states, currents = cell_states(cells, trim, words)
+
+    # Everything not on IOUTP, dummy and rounding cell included, is on IOUTN
+    positive = states @ currents
     negative = cells.total(trim) - positive
     return positive - negative

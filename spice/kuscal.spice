@@ -68,15 +68,6 @@ XARRAY AP AN VBM VBL VSS
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 GN20 GN21 GN22 GN23 GN24 GN25
 + kuscal_array
 
-* array wire load
-* Wiring capacitance of the drawn core's extraction (signoff/core.toml). It
-* stands in for the layout while the benches simulate the array's schematic,
-* and goes once they simulate the extracted core.
-CWAP AP VSS 60f
-CWAN AN VSS 60f
-CWVBM VBM VSS 105f
-CWVBL VBL VSS 170f
-
 * CALDAC
 XCALDAC AP AN VBL VSS
 + KP0 KP1 KP2 KP3 KP4 KP5 KP6

@@ -298,3 +298,43 @@ def test_sfdr_garbled(samples, signal_bin, message):
 def test_coherent_tone_codes_garbled(arguments, message):
     with pytest.raises(ValueError, match=message):
         coherent_tone_codes(**arguments)
+
+
+# SNR
+def sine(count, signal_bin, amplitude=1.0):
+    return amplitude * np.sin(2 * np.pi * signal_bin * np.arange(count) / count)
+
+
+def test_snr_of_a_sine_and_added_noise():
+    from model.measure import snr_db
+
+    # A^2 / 2 over sigma^2: 0.5 / 0.5e-4 is 40 dB
+    assert snr_db(sine(128, 13), 13, noise_variance=0.5e-4) == pytest.approx(40.0, abs=1e-9)
+    assert snr_db(sine(128, 13, 2.0), 13, noise_variance=0.5e-4) == pytest.approx(46.0206, abs=1e-3)
+
+
+def test_snr_leaves_out_harmonics_but_not_spurs():
+    from model.measure import snr_db
+
+    record = sine(128, 13) + 0.01 * sine(128, 26) + 0.01 * sine(128, 39)
+    assert snr_db(record, 13, noise_variance=0.5e-4) == pytest.approx(40.0, abs=1e-6)
+    spur = sine(128, 13) + 0.01 * sine(128, 7)
+    assert snr_db(spur, 13) == pytest.approx(40.0, abs=1e-6)
+    assert snr_db(spur, 13, harmonics=1) == pytest.approx(40.0, abs=1e-6)
+
+
+def test_snr_folds_harmonics_above_nyquist():
+    from model.measure import snr_db
+
+    # Bin 53's third harmonic at 159 folds to bin 31
+    record = sine(128, 53) + 0.01 * sine(128, 31)
+    assert snr_db(record, 53) > 200
+    assert snr_db(record, 53, harmonics=2) == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("record", [np.zeros(100), np.array([np.nan] * 128), "abc", None])
+def test_snr_fails_on_garbled_records(record):
+    from model.measure import snr_db
+
+    with pytest.raises(ValueError):
+        snr_db(record, 13)

@@ -1,8 +1,8 @@
 # Design notes
 
-Each note gives a failure met while the design was built, its cause and its fix. No block
-is drawn yet, so every figure here is from the schematic (or, where a note says so, from
-the model), in the run that the note names.
+Each note gives a failure met while the design was built, its cause and its fix. Every
+figure here is from the schematic, unless the note says it is from the model or from the
+extracted core, in the run that the note names.
 
 ## IREF reached no device
 
@@ -36,8 +36,9 @@ benches write `kuscal.seq` into their own run folder.
 
 The first settling figure was 15 ns although the step had settled in about 1.2 ns: every
 clock edge puts a 110 to 150 uV spike on the differential output, and the 0.5 LSB band is
-99 uV. The step bench now compares each point with the same clock phase three periods
-later, so the periodic feedthrough is not counted as settling. The spikes themselves stay
+99 uV. The step bench then compared each point with the same clock phase three periods
+later (100 periods since R24 of doc/design_review.rst), so the
+periodic feedthrough is not counted as settling. The spikes themselves stay
 and show in the tone bench's spectrum.
 
 ## Trim rounding past three quarters of a step
@@ -295,3 +296,33 @@ to 0.37 % at every code and a range of -5.9 % to +5.6 % about code 16 (a plain n
 operating point of kuscal_bias with the kit's compatibility mode, not a committed bench).
 The dnl command's own check, which stops when L does not move with the trim code, found
 the fault; the trim_error row would otherwise have judged a trim against a wrong step.
+
+## Comparator copies in the model bench
+
+The model bench draws each die's comparator offset from seeded copies of kuscal_cmp, all
+in one deck, because the kit's mismatch is drawn once per deck from the header's fixed
+seed and separate decks of the same circuit would repeat one draw. With 16 copies and
+the offset bench's walk of 45 strobes the deck took 354 s at tt, two thirds of the whole
+bench. The walk now starts 2.8 mV below the flip (window currents 1.2 uA apart) and ends
+after 32 strobes, which still brackets an offset within +-3.6 mV, and the deck holds 12
+copies, so it takes 252 to 261 s at ss_cold and ff_hot with six other runs sharing the
+cores (`signoff sim signoff/kuscal.toml model --corner ss_cold,ff_hot`).
+
+## Output noise deck without the comparator
+
+The first .noise run of the model bench stopped in its operating point ("Too many
+iterations without convergence"). Its deck carried kuscal_cmp with its controls held
+idle, and the comparator's StrongARM and SR latches have two stable states, so the
+operating point had no unique answer. The comparator's idle switch only holds CALBUS at
+VDD during conversion, so a 10 kohm resistor stands in for it in that deck, and the run
+converges at every corner. The comparator's own noise comes from a separate .noise run of
+its preamp.
+
+## Integrator drop against the kit's MIM
+
+The dnl bench compared one window's integrator drop with 15 cycles x I / 65 pF, and the
+two differed by 3 % at tt, 10 % at ff_hot and 13 % at ss_cold. The capacitance at INTA,
+read from an AC run of kuscal_cmp at each corner with INTA 0.17 V below VDD, is 66.6 pF
+at tt, 74.8 pF at ss_cold and 58.8 pF at ff_hot (the kit's MIM corners), which accounts
+for the three differences. The dnl bench now runs that AC deck and prints the drop against
+its own corner's capacitance as integrator_ratio.

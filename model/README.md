@@ -46,6 +46,23 @@ The package is imported as `model`, so the work tree root must be on `sys.path` 
 
 The comparator offset and noise are currents in amperes, referred to window A. With `start_trim` the trim search is skipped. With `start_trim` and `start_w1` the words are searched from code 2 on, which is how the model is run beside a transistor-level calibration. The clip flag is set when any search that ran ended at 0 or at full scale in either orientation.
 
+## Seeded dies
+
+The model bench (benches/model_dies.py) measures the nominal cells, the trim law and the spread of every cell kind at a corner, and then draws dies from them. `CellSpread` holds the relative sigma of each kind and the bias term, the sigma of the ratio between the MSB bias and VBL that moves every MSB cell of a die together. `draw_cells(nominal, spread, generator)` draws one die.
+
+| Function | Returns |
+| --- | --- |
+| `run_die(cells, ratios, offset, noise, seed)` | `Die(trim, words, clip, inl_raw, inl_cal, dnl_cal)`: calibrated on the cells as the comparator sees them (`as_compared`, each kind times its ratio), measured at the conversion drain |
+| `linearity_yield(inl, dnl=None, inl_limit=0.6, dnl_limit=0.5)` | share in % of dies within the limits |
+| `uncalibrated_yield(spread, count, seed)` | INL and DNL yield of a design with ideal weights and no trim or CALDAC |
+| `uncalibrated_msb_sigma(spread, target, count, seed)` | MSB sigma at which that design reaches the target yield, by bisection on common draws |
+
+Raw figures are taken at the reset trim (16) with every word at its centre, which is what the DAC converts before a calibration.
+
+## Clock-period samples
+
+A bench samples the output as the mean of I_P - I_N over each clock period. `period_means(cells, trim, words, codes, kernel)` gives those means for a periodic record of codes. `cell_states` gives the cells on IOUTP at each code, so every transition splits into the current that moves to IOUTP and the current that leaves it, and a `PeriodKernel` (from `make_kernel(first, rise, fall)`) holds the share of a rising and of a falling step that each period after the transition shows, as the model bench measures it on a full-scale step. With equal shares the samples are a linear filter of the static transfer, so only a difference between the two edges adds distortion.
+
 ## Measurements
 
 | Function | Returns |
@@ -55,6 +72,7 @@ The comparator offset and noise are currents in amperes, referred to window A. W
 | `lsb_endpoint(out0, out1023)` | (out1023 - out0) / 1023 |
 | `dnl_inl(transfer)` | `Linearity(dnl, inl, lsb)` over 1024 codes, with `dnl[k]` the step into code k and `dnl[0]` set to 0 |
 | `sfdr_dbc(samples, signal_bin)` | SFDR in dBc of a coherent record with no window, DC excluded |
+| `snr_db(samples, signal_bin, harmonics=5, noise_variance=0.0)` | SNR in dB of a coherent record, harmonics 2 to 5 (folded) and DC excluded, with a mean-square noise per sample added |
 | `coherent_tone_codes(samples=128, signal_bin=13, margin=4)` | integer codes of a sine about mid-scale, `margin` codes from the rails |
 
 Every measurement raises `ValueError` with a message that names the faulty input when it is missing, empty, of the wrong length, non-numeric or non-finite. The endpoint LSB must be positive, so the output at code 1023 must exceed the output at code 0. A non-monotonic transfer is measured, not rejected, and shows up as a DNL below -1. `ideal_trim` needs a strictly increasing trim law and `ideal_word` needs a strictly increasing CALDAC.

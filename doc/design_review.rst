@@ -6,7 +6,8 @@ and recomputing its budgets against the specification. Each row below gives the 
 case, its severity, the fix that the design now carries and the test or run that covers
 it. Rows R14 and R15 come from the model of the searches, which was written after the
 review, R16 from the first transistor runs of the whole DAC, and R17 to R28 from a
-review of those runs. R29 comes from a second reading of the plan.
+review of those runs. R29 comes from a second reading of the plan, and R30 and R31 from
+writing the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +247,19 @@ review of those runs. R29 comes from a second reading of the plan.
      - The same fix as R20: the trim and code-1 word are rows of their own against the
        ideal values of the same DC currents. A two-step mis-trim reads at least 1.3 steps.
      - the trim_error and w1_error rows
+   * - R30
+     - A trim search alone (command 1) moves TRIM from its last trial to the stored code on
+       the edge where CAL falls, so VBL is still settling in the first conversion cycles.
+       No bench converts straight after a calibration in the same run.
+     - minor
+     - None in the circuit. The datasheet tells you to discard 16 cycles after busy falls
+       and after every trim written through the load port, the time that every trim
+       trial and every bench allows VBL.
+     - the trim search's own 16-cycle wait, which the trim_error row judges; the dnl and
+       tone benches, which wait 16 cycles after loading the trim
+   * - R31
+     - cmd_start is taken on every edge at which busy is low, so a command still held high
+       when busy falls starts again.
+     - minor
+     - None in the logic. The datasheet asks for cmd_start high for one cycle.
+     - the logic bench's command cases, which hold cmd_start for one cycle

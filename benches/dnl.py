@@ -27,8 +27,8 @@ from model.transfer import msb_transition_codes, transfer
 
 CURRENTS = ["i(vloadp)", "i(vloadn)"]
 INTEGRATORS = ["v(xdut.xcmp.inta)", "v(xdut.xcmp.intb)"]
-TRIM_CYCLES = 520
-WORD_CYCLES = 432
+TRIM_CYCLES = 530
+WORD_CYCLES = 444
 
 
 def step_codes(tag):
@@ -58,7 +58,7 @@ def integrator_drop(waves, sequence):
     """INTA over window A of the code-1 search's first comparison.
 
     INTA sits at VDD from the precharge until the window opens in cycle 2,
-    and holds its final value from cycle 17 to the next precharge in cycle 36,
+    and holds its final value from cycle 17 to the next precharge in cycle 37,
     so both samples stand a few cycles clear of any edge.
     """
     starts = [time for time, text in sequence.starts if text == "cal 2 1"]

@@ -7,7 +7,7 @@ case, its severity, the fix that the design now carries and the test or run that
 it. Rows R14 and R15 come from the model of the searches, which was written after the
 review, R16 from the first transistor runs of the whole DAC, and R17 to R28 from a
 review of those runs. R29 comes from a second reading of the plan, and R30 and R31 from
-writing the datasheet.
+writing the datasheet, and R32 from the logic's first run through the stock flow.
 
 .. list-table::
    :header-rows: 1
@@ -263,3 +263,12 @@ writing the datasheet.
      - minor
      - None in the logic. The datasheet asks for cmd_start high for one cycle.
      - the logic bench's command cases, which hold cmd_start for one cycle
+   * - R32
+     - STB reaches the comparator at the falling edge in its cycle, and the SAR decided on
+       CMP at the next rising edge, so CMP had half a period for a decision path of 6 to
+       7 ns at the slow corner. The flow missed setup by 3.32 ns.
+     - serious
+     - CMP is registered at the end of the strobe cycle and the decision is taken in one
+       more cycle (37 cycles a comparison).
+     - the flow_setup row (slow and fast Liberty, 5 % derate); the logic bench's cycle
+       checks of every comparison; the dnl bench's search cycle counts (530 and 444)

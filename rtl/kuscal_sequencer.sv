@@ -37,7 +37,7 @@ module kuscal_sequencer (
     localparam logic [5:0] WORD_FULL  = 6'd63;
 
     localparam logic [5:0] LAST_SETTLE = 6'd15;
-    localparam logic [5:0] LAST_PHASE  = 6'd35;
+    localparam logic [5:0] LAST_PHASE  = 6'd36;
 
     logic       run_all, run_all_next;
     logic       trim_search, settle, swapped;
@@ -45,15 +45,19 @@ module kuscal_sequencer (
     logic [5:0] first_result, first_result_next;
     logic [3:0] word_index;
     logic       clip_next;
+    logic       cmp_q;
 
     logic       accept, decide, keep, at_rail;
     logic [5:0] decided, first_trial;
     logic [6:0] pair_sum;
 
     // Decision at the end of a comparison
+    // CMP is registered at the end of the strobe cycle and decided in one
+    // more idle cycle, because the strobe reaches the comparator only at the
+    // falling edge and the decision logic needs a whole period.
     assign accept  = cmd_start && !busy;
     assign decide  = busy && !settle && phase == LAST_PHASE;
-    assign keep    = cmp ^ swapped ^ !trim_search;
+    assign keep    = cmp_q ^ swapped ^ !trim_search;
     assign decided = keep ? trial : trial & ~mask;
     assign at_rail = decided == '0 || decided == (trim_search ? TRIM_FULL : WORD_FULL);
 
@@ -150,6 +154,13 @@ module kuscal_sequencer (
                 end
             end
         end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_q <= 1'b0;
+        else
+            cmp_q <= cmp;
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

@@ -23,7 +23,7 @@ RTL_YOSYS_SCRIPT = \
 	tee -q -o build/synth/kuscal_ctrl.stat stat -liberty $(RTL_LIBERTY); \
 	write_verilog -noattr build/synth/kuscal_ctrl.v
 
-.PHONY: cosim logic synth
+.PHONY: cosim logic synth flow
 
 # Co-simulation image for d_cosim
 cosim: build/cosim/kuscal_cosim.vvp
@@ -43,3 +43,7 @@ synth:
 	@cells=$$(awk '/ cells$$/ { print $$1; exit }' build/synth/kuscal_ctrl.stat); \
 	echo "kuscal_ctrl cells = $$cells (limit $(RTL_CELL_LIMIT))"; \
 	test -n "$$cells" && test "$$cells" -le $(RTL_CELL_LIMIT)
+
+# Stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	bash flow/run_flow.sh

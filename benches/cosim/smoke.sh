@@ -46,8 +46,8 @@ cat "$log"
 # Check the log
 commands=$(grep -Ev '^[[:space:]]*(#|$)' benches/cosim/example.seq | wc -l)
 [ "$(grep -c '^start ' "$log")" -eq "$commands" ] || fail "expected $commands start lines"
-grep -q '^cal_done [0-9.]* cycles=7000 clip=[01]$' "$log" || fail "cal 3 did not take 7000 cycles"
-grep -q '^cal_done [0-9.]* cycles=432 clip=[01]$' "$log" || fail "cal 2 did not take 432 cycles"
+grep -q '^cal_done [0-9.]* cycles=7190 clip=[01]$' "$log" || fail "cal 3 did not take 7190 cycles"
+grep -q '^cal_done [0-9.]* cycles=444 clip=[01]$' "$log" || fail "cal 2 did not take 444 cycles"
 [ "$(grep -c '^word ' "$log")" -eq 32 ] || fail "expected two dumps of 16 words"
 grep -q '^word 0 32$' "$log" || fail "word 0 is not 32"
 grep -q '^code mid 512 [0-9.]* 20$' "$log" || fail "code line for label mid missing"

@@ -342,7 +342,7 @@ module kuscal_ctrl_tb;
 
         y_caldac = trim_search ? 7'd0 : {1'b1, 6'(shadow_word[j - 1])};
 
-        for (int phase = 0; phase < 36; phase++) begin
+        for (int phase = 0; phase < 37; phase++) begin
             window_a = phase >= 2 && phase <= 16;
             window_b = phase >= 19 && phase <= 33;
             slot = window_a ? phase - 2 : phase - 19;
@@ -477,7 +477,7 @@ module kuscal_ctrl_tb;
     // Calibrate with the cycle checker and the model side by side
     task automatic calibrate(input int command, input int j);
         int expected_cycles;
-        expected_cycles = command == 2 ? 432 : command == 1 ? 520 : 520 + 15 * 432;
+        expected_cycles = command == 2 ? 444 : command == 1 ? 530 : 530 + 15 * 444;
         model_command(command, j);
         run_command(command, j, expected_cycles);
         compare_with_model();
@@ -674,7 +674,7 @@ module kuscal_ctrl_tb;
         offset = -0.3;
         model_command(3, 0);
         fork
-            run_command(3, 0, 520 + 15 * 432);
+            run_command(3, 0, 530 + 15 * 444);
             begin
                 cycles(40);
                 load(16, 2);
@@ -702,7 +702,7 @@ module kuscal_ctrl_tb;
 
         model_command(2, 6);
         fork
-            run_command(2, 6, 432);
+            run_command(2, 6, 444);
             begin
                 cycles(100);
                 load(10, 5);

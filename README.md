@@ -45,12 +45,14 @@ MSB cell has its centroid at the centre of the core. A ring of dummy devices sur
 the array, the 26 switch pairs sit in rows along the top and bottom edges beside the AP
 and AN buses, and VBM and VBL run up the two centre columns.
 
-The benches of signoff/kuscal.toml still simulate the array's schematic, with the
-wiring capacitance of its extraction placed on the top level, and every other block from
-its schematic with estimated wire loads. The extracted netlist made a clock cycle of the
-whole DAC 1.3 to 2.1 times dearer, which would take the six dnl runs past CI's time limit
-(doc/design_notes.md, "Extracted core in the whole-DAC benches"), so this stands in
-signoff/pending.
+Every bench of signoff/kuscal.toml simulates the drawn core as Magic extracts it, with
+its parallel fingers joined into one device each and its shorted dummies dropped
+(layout/extract.tcl and layout/reduce_extracted.py, which `make build` runs into
+build/layout/kuscal_array.spice). The sign-off matches that netlist against the schematic
+before it is simulated. Finger by finger, the extraction made a clock cycle of the whole
+DAC 1.3 to 2.1 times dearer, and joined it costs about 6 % more than the schematic
+(doc/design_notes.md, "Extracted core in the whole-DAC benches"). The other blocks are
+simulated from their schematics with estimated wire loads.
 
 ![Core layout](doc/kuscal_array_layout.png)
 
@@ -216,12 +218,13 @@ SIGNOFF OPEN, and CI prints that list.
 ## Calibration
 
 A comparison integrates configuration X on one MIM integrator for 15 clock cycles,
-configuration Y on the other for 15 cycles, and strobes the comparator, 36 cycles in all.
+configuration Y on the other for 15 cycles, strobes the comparator and decides in one more
+cycle, 37 cycles in all.
 Every search runs twice with the integrators swapped and stores floor((a + b + 1)/2), so
 comparator offset and the order of the windows cancel. The trim search compares the mean
-of the 15 MSB cells, one per cycle, with L, and takes 520 cycles. Each word search compares
-MSB cell j and the CALDAC at the trial word with L and the CALDAC at w[j-1], and takes 432
-cycles. A full calibration takes 7,000 cycles (70 us).
+of the 15 MSB cells, one per cycle, with L, and takes 530 cycles. Each word search compares
+MSB cell j and the CALDAC at the trial word with L and the CALDAC at w[j-1], and takes 444
+cycles. A full calibration takes 7,190 cycles (71.9 us).
 
 ## Repository
 

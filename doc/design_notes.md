@@ -326,3 +326,37 @@ read from an AC run of kuscal_cmp at each corner with INTA 0.17 V below VDD, is 
 at tt, 74.8 pF at ss_cold and 58.8 pF at ff_hot (the kit's MIM corners), which accounts
 for the three differences. The dnl bench now runs that AC deck and prints the drop against
 its own corner's capacitance as integrator_ratio.
+
+## Comparator decision with half a period
+
+The first run of the stock flow on kuscal_ctrl missed setup by 3.32 ns at the slow corner
+(sky130_fd_sc_hd ss, -40 C, 1.60 V, with the 5 % derate). STB reaches the comparator
+through its latch at the falling edge in the middle of the strobe cycle, so CMP arrived
+about 6.5 ns after the rising edge that ends it, and the SAR's decision, the rounding
+adder and the register-file write behind CMP need 6 to 7 ns at that corner. Selecting
+between both precomputed outcomes with CMP last still missed by 2.5 ns. CMP is now
+registered at the end of the strobe cycle, and the decision is taken in one more idle
+cycle, so a comparison takes 37 cycles, the trim search 530 and each word search 444.
+
+The same run showed three smaller faults. Adders mapped to the kit's full-adder cells
+rippled for over 4 ns at the slow corner, so adders are mapped to plain gates. The
+read-back port, which runs from rd_addr to rd_data without a register, failed with half a
+period on its output, and it and the status outputs are now budgeted like inputs of
+registers on the next rising edge (2 ns). Repair after global routing spent over 200 s on
+the CMP paths and once left the incremental router stopped at GRT-0232, so it is skipped
+and setup is repaired to a 0.5 ns margin once the clock tree is built.
+
+## Extracted core with its fingers joined
+
+Magic's extraction lists each finger of a multi-finger device as its own device, and
+that, more than the capacitors, made the extracted core dear in the whole-DAC benches
+(note "Extracted core in the whole-DAC benches"). layout/reduce_extracted.py now joins the
+parallel fingers of Magic's netlist into one device of nf fingers with their junction
+areas on their own nets, drops the 112 shorted dummies and joins capacitors between the
+same two nets, which gives 78 devices (the schematic's own sizes) and 696 capacitors
+holding all of the 698 fF. The models configuration names it with the array's extracted
+key, and the sign-off matches it against the schematic. Two full-scale step runs at tt
+(-40 C and 85 C, four runs sharing the cores) took 507 s and 473 s with it and 481 s and
+443 s with the schematic array and its top-level wire load, 6 % more, and settled in 0.867
+and 0.821 ns against 0.848 and 0.825 ns. The top-level wire load that stood in for the
+layout is gone.

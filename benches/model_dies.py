@@ -255,11 +255,7 @@ class Blocks:
             "let input_noise_v = onoise_total/noise1.gain",
             "print input_noise_v",
         ]
-        text, _ = self.run("comparator_noise", body, control, False)
-        value = read_printed(text, ["input_noise_v"])["input_noise_v"]
-        if len(value) != 1 or not value[0] > 0:
-            raise BenchError("comparator_noise: no input noise was printed")
-        return value[0]
+        return self.printed_noise("comparator_noise", body, control, "input_noise_v")
 
     def output_noise(self):
         """Differential output noise current at mid-scale, from .noise."""
@@ -297,10 +293,14 @@ class Blocks:
             f"let output_noise_a = onoise_total/{LOAD_OHMS}",
             "print output_noise_a",
         ]
-        text, _ = self.run("output_noise", body, control, False)
-        value = read_printed(text, ["output_noise_a"])["output_noise_a"]
+        return self.printed_noise("output_noise", body, control, "output_noise_a")
+
+    def printed_noise(self, name, body, control, figure):
+        """Run a nominal .noise deck and return the one positive figure it prints."""
+        text, _ = self.run(name, body, control, False)
+        value = read_printed(text, [figure])[figure]
         if len(value) != 1 or not value[0] > 0:
-            raise BenchError("output_noise: no output noise was printed")
+            raise BenchError(f"{name}: no {figure} was printed")
         return value[0]
 
 

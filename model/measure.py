@@ -62,11 +62,8 @@ def dnl_inl(transfer):
     return Linearity(dnl, inl, lsb)
 
 
-def sfdr_dbc(samples, signal_bin):
-    """SFDR in dBc of a coherent record, with no window.
-
-    The fundamental is compared with the largest other bin from 1 to N/2.
-    """
+def coherent_record(samples, signal_bin):
+    """A record of a power-of-two length with its signal bin inside 1..N/2 - 1."""
     record = numeric_array("samples", samples)
     count = record.size
     if count < 4 or count & (count - 1):
@@ -74,6 +71,15 @@ def sfdr_dbc(samples, signal_bin):
     signal_bin = integer_code("signal_bin", signal_bin, count // 2)
     if not 0 < signal_bin < count // 2:
         raise ValueError(f"signal_bin must lie strictly inside 0..{count // 2}, got {signal_bin}")
+    return record, count, signal_bin
+
+
+def sfdr_dbc(samples, signal_bin):
+    """SFDR in dBc of a coherent record, with no window.
+
+    The fundamental is compared with the largest other bin from 1 to N/2.
+    """
+    record, count, signal_bin = coherent_record(samples, signal_bin)
 
     # Build the one-sided power spectrum
     power = np.abs(np.fft.rfft(record)) ** 2
@@ -97,13 +103,7 @@ def snr_db(samples, signal_bin, harmonics=5, noise_variance=0.0):
     harmonics (folded into the first Nyquist zone), plus noise_variance, a
     mean-square noise of each sample that the record does not carry.
     """
-    record = numeric_array("samples", samples)
-    count = record.size
-    if count < 4 or count & (count - 1):
-        raise ValueError(f"record length must be a power of two of at least 4, got {count}")
-    signal_bin = integer_code("signal_bin", signal_bin, count // 2)
-    if not 0 < signal_bin < count // 2:
-        raise ValueError(f"signal_bin must lie strictly inside 0..{count // 2}, got {signal_bin}")
+    record, count, signal_bin = coherent_record(samples, signal_bin)
     harmonics = integer_code("harmonics", harmonics, count)
     noise_variance = numeric_scalar("noise_variance", noise_variance)
     if noise_variance < 0:

@@ -66,75 +66,85 @@ layout/render_png.py.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b9e057b (`.ci/run` with an
+The figures below come from the clean-clone CI run of commit ad09a85 (`.ci/run` with an
 empty HOME, which runs `signoff run` on signoff/core.toml and signoff/kuscal.toml). In
-that run the array is simulated from its schematic with the wiring capacitance of its
-extraction on the top level, and every other block from its schematic with estimated
-wire loads, so the whole-DAC figures are from the schematic. The corners are tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives
-low). Samples 1 and 2 are the seeded mismatch draws.
-
-That run ended SIGNOFF FAIL. At tt, sample 1, the DC run found L lower at trim code 16
-than at 15, so the trim law was not monotonic there, and the dnl command stopped with an
-error. The trim legs are now built of unit fingers (commit ce1b758,
-doc/design_notes.md, "Trim law falling at its carry"), which an operating-point sweep of
-the bias shows monotonic with steps of 0.36 to 0.37 % of L. The clean-clone CI run of
-commit 2c451e6, which carries that fix, ended SIGNOFF OPEN (only the model and flow rows
-open) in 3,623 s, with calibrated DNL of 0.148 and 0.170 LSB at tt, 0.199 and 0.246 LSB
-at ss_cold and 0.239 and 0.106 LSB at ff_hot, trim errors of -0.42 to +0.17 step, word
-errors of -0.89 to -0.03 step and cal_clip 0 in every run (schematic).
+that run the current-source array is its extracted layout (fingers joined, see Drawn
+core) in every bench, and every other block is its schematic with estimated wire loads.
+The sign-off labels such figures "schematic", because not every block is drawn. The
+corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
+1.98 V, 85 C, passives low). Samples 1 and 2 are the seeded mismatch draws. Both
+configurations ended SIGNOFF PASS, and the three planted faults of signoff/kuscal.toml and
+the layout fault of signoff/core.toml were each caught. The one item that signoff/pending
+still held, the review's integrator check, is met by that run (see below) and has left
+the list.
 
 | row | limit | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt sample 2 0.241 LSB; ss_cold 0.222 and 0.250 LSB; ff_hot 0.226 and 0.160 LSB | schematic, dnl bench |
-| dnl_raw | printed | tt sample 2 1.118 LSB; ss_cold 1.080 and 1.234 LSB; ff_hot 0.847 and 0.876 LSB | schematic, DC run of the dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | 0.006 to 0.008 LSB in the five runs | model and schematic, dnl bench |
-| trim_error | -1.1 to +1.2 step | -0.51 to +0.21 step in the five runs | schematic, dnl bench |
-| w1_error | -1.15 to +1.15 step | -0.73 to +0.37 step in the five runs | schematic, dnl bench |
-| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.4 dBc; ss_cold 68.4 dBc; ff_hot 68.6 dBc | schematic, tone bench |
-| power | <= 9 mW at tt | 4.98 mW | schematic, tone bench |
-| fs_current | 2 mA +- 5 % | tt 2.012 mA; ss_cold 1.937 mA; ff_hot 2.071 mA | schematic, dc bench |
-| settling | <= 7 ns on the extracted core | 1.06 ns at ss_cold -40 C, 0.88 ns at 85 C; on the extracted core, outside CI, 1.82 and 0.86 ns | schematic, step bench; extracted core, `signoff sim` with the layout key (signoff/pending) |
-| bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 2.6 to 8.9 uV; VBL 2.2 to 10.9 uV | schematic, bias bench |
-| hold_settled | <= 0.05 LSB | tt 0.0047 and 0.0045 LSB (the row ran at tt alone in that run; it now runs at every corner) | schematic, hold bench |
-| cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.36 to 1.40 mV | schematic, cmp_offset bench, 20 samples |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.140 and 0.177 LSB; ss_cold 0.216 and 0.184 LSB; ff_hot 0.153 and 0.180 LSB | extracted core, dnl bench |
+| dnl_raw | printed | tt 0.760 and 0.990 LSB; ss_cold 0.905 and 1.127 LSB; ff_hot 0.625 and 0.889 LSB | extracted core, DC run of the dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | 0.011 to 0.015 LSB | model and extracted core, dnl bench |
+| inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 99.8 %; ff_hot 99.8 % | model, from block runs of the extracted core at each corner |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 64.2 dBc; ss_cold 65.0 dBc; ff_hot 63.1 dBc | extracted core, tone bench |
+| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.84 ns at -40 C, 0.85 ns at 85 C | extracted core, step bench |
+| fs_current | 2 mA +- 5 % | tt 2.012 mA; ss_cold 1.937 mA; ff_hot 2.071 mA | extracted core, dc bench |
+| power | <= 9 mW at tt | 4.99 mW | extracted core, tone bench |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
+| flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.421 ns (slow), +3.09 ns (fast); hold +0.451 ns (slow), +0.242 ns (fast) | flow bench, routed kuscal_ctrl |
+| logic_power | reported | 3.53 mW at 100 MHz | flow bench, typical Liberty |
+| sfdr_41mhz (stretch) | >= 62 dBc | tt 62.8 dBc; ss_cold 68.3 dBc; ff_hot 66.4 dBc, reached by 95 % of the 500 dies (medians 65.9, 68.8 and 68.8 dBc) | model with the measured step response |
+| snr (stretch) | >= 58 dB | tt 60.44 dB; ss_cold 60.46 dB; ff_hot 60.46 dB, reached by 95 % of the dies | model, with an output noise estimate from .noise (281 to 316 nA rms, 10 kHz to 50 MHz) |
+| trim_error | -1.1 to +1.2 step | -0.49 to +0.27 step | extracted core, dnl bench |
+| w1_error | -1.15 to +1.15 step | -0.47 to +0.08 step | extracted core, dnl bench |
+| bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 3.7 to 12.7 uV; VBL 2.2 to 20.0 uV | extracted core, bias bench |
+| hold_settled | <= 0.05 LSB | 0.008 to 0.011 LSB | extracted core, hold bench |
+| cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.31 to 1.40 mV | schematic, cmp_offset bench, 20 samples |
 | cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
 | cmp_decisions, cmp_resolve, cmp_disabled_supply | 0, <= 4 ns, <= 2,000 nA | 0; 0.32 to 0.72 ns; 4 to 1,382 nA | schematic, cmp_decision bench |
 | core_rout | >= 1.3 Mohm | tt 2.18, ss_cold 2.31, ff_hot 1.77 Mohm | extracted core, signoff/core.toml |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
-| inl_yield, sfdr_41mhz, snr | model rows | not built | listed in signoff/pending |
-| flow_routed, flow_setup, flow_hold, logic_power | flow rows | not built | listed in signoff/pending |
 
-The transistors' trims were 15 and 10 at tt, 10 and 5 at ss_cold, and 18 and 14 at
-ff_hot, with cal_clip 0 in every run, and the model's own search on the same DC currents
-agreed within one code.
+The transistors' trims were 14 and 12 at tt, 12 and 8 at ss_cold, and 16 and 14 at
+ff_hot, with cal_clip 0 in every run. The model bench's 500 dies at each corner had no
+clipped word or trim, a 95th percentile of calibrated INL of 0.41 to 0.42 LSB and of
+calibrated DNL of 0.21 to 0.24 LSB, and raw INL with a median of 1.14 to 1.77 LSB. Its
+seeded copies gave sigma(I)/I of 0.64 % (tt), 0.74 % (ss_cold) and 0.58 % (ff_hot) for
+an MSB cell, and a design without trim and CALDAC would need 0.16 to 0.17 % for the same
+yield, so the calibration saves 12 to 20 times the MSB gate area (msb_area_ratio 14.9 at
+tt).
 
-The logic synthesises to 986 sky130_fd_sc_hd cells (`make synth`, Yosys at the tt
-Liberty), against a budget of 1,500.
+The review's integrator check (R3 in doc/design_review.rst) compares one window's
+integrator drop in the dnl bench with 15 cycles x I / C, with C the integrator's
+capacitance at the corner from an AC run of kuscal_cmp (66.6 pF at tt, 74.8 pF at
+ss_cold, 58.8 pF at ff_hot). The ratio was 0.992 to 0.998 in all six dnl runs, inside the
+review's 2 %. It is printed, not a row.
+
+The logic synthesises to 979 sky130_fd_sc_hd cells and routes as 1,125 cells on a
+169.7 x 169.7 um die at 35 % utilisation (flow bench).
 
 ## CI time
 
-The CI run named above took 64 minutes (3,827 s) on the 8-core machine, and `signoff run
-signoff/kuscal.toml` took 3,696 s of it. The aim of 30 minutes is missed. Each dnl run
-is about 1,390 clock cycles of the whole DAC on transistors in one ngspice thread (1,010
-for the calibration deck, 255 for the DC deck, 125 for the step deck), and the six of
-them set the time. The times of each bench, from the run folders of that report:
+The CI run named above took 5,446 s (91 minutes) on the 8-core machine, inside the budget of 100 minutes. The aim of 30 minutes is
+missed. Each dnl run is about 1,410 clock cycles of the whole DAC on transistors in one
+ngspice thread (1,032 for the calibration deck, 255 for the DC deck, 125 for the step
+deck), and the six of them set the time. The times of each bench, from the run folders of
+that report:
 
 | bench | runs | longest run | all runs together |
 |---|---|---|---|
-| dnl | 6 | 3,696 s (tt, sample 2: 2,542 s calibration, 630 s DC, 307 s steps) | 20,998 s |
-| tone | 3 | 1,219 s | 3,502 s |
-| step | 2 | 470 s | 934 s |
-| hold | 2 | 400 s | 750 s |
-| cmp_offset | 80 | 15 s | 849 s |
-| bias | 3 | 175 s | 513 s |
-| dc | 3 | 79 s | 214 s |
-| cmp_decision | 3 | 44 s | 127 s |
-| cmp_noise, logic | 3 and 1 | 4 s | 10 s |
+| dnl | 6 | 4,107 s (ss_cold, sample 2: 2,983 s calibration, 739 s DC, 361 s steps) | 23,360 s |
+| tone | 3 | 1,317 s | 3,855 s |
+| step | 2 | 563 s | 1,064 s |
+| flow | 1 | 502 s | 502 s |
+| model | 3 | 469 s | 1,350 s |
+| hold | 6 | 411 s | 2,295 s |
+| bias | 3 | 175 s | 519 s |
+| dc | 3 | 84 s | 220 s |
+| cmp_decision | 3 | 48 s | 141 s |
+| cmp_offset | 80 | 13 s | 941 s |
+| cmp_noise, logic | 3 and 1 | 4 s | 11 s |
 
-signoff/core.toml took under a minute, and the planted fault's dc runs 63 s. With the
-hold row at every corner, four more hold runs of about 7 minutes each join the benches
-that share the two cores the dnl runs leave free.
+The spec rows of signoff/kuscal.toml took 4,426 s, and its three planted faults 946 s after
+them, most of it the CALDAC fault's three model runs.
+signoff/core.toml took under a minute.
 
 ## Rows of the project's own
 
@@ -159,35 +169,36 @@ bounds.
 ## Linearity before and after calibration
 
 The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 2,
-from the dnl bench in the CI run of commit b9e057b: with every word at its centre (raw,
-from the DC run's differential steps), with the transistors' trim and code-1 word and the
-model's words 2 to 15 (calibrated, stepped on transistors), and the model's own figure
-for the calibrated words. The figures are from the schematic. The stored trim was 10 and
-the words were 32 33 33 35 33 34 31 31 31 27 27 27 24 26 27 22.
+from the dnl bench in the CI run of commit ad09a85, on the extracted core: with every
+word at its centre (raw, from the DC run's differential steps), with the transistors'
+trim and code-1 word and the model's words 2 to 15 (calibrated, stepped on transistors),
+and the model's own figure for the calibrated words. The stored trim was 12 and the words
+were 32 31 33 32 31 30 28 29 31 32 28 28 28 32 31 31. doc/datasheet.md plots every corner and sample of that run, and the INL of
+the model's 500 dies.
 
 | transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
 |---|---|---|---|
-| 1 | -0.145 | +0.082 | +0.079 |
-| 2 | +0.036 | +0.037 | +0.038 |
-| 3 | -0.530 | -0.059 | -0.058 |
-| 4 | +0.299 | -0.170 | -0.169 |
-| 5 | -0.216 | +0.029 | +0.034 |
-| 6 | +0.524 | -0.232 | -0.237 |
-| 7 | -0.127 | -0.125 | -0.124 |
-| 8 | +0.040 | +0.042 | +0.042 |
-| 9 | +0.972 | -0.037 | -0.037 |
-| 10 | -0.243 | -0.241 | -0.241 |
-| 11 | -0.013 | -0.010 | -0.011 |
-| 12 | +0.619 | -0.076 | -0.071 |
-| 13 | -0.432 | +0.041 | +0.040 |
-| 14 | -0.209 | +0.021 | +0.015 |
-| 15 | +1.118 | -0.097 | -0.094 |
+| 1 | +0.163 | -0.130 | -0.133 |
+| 2 | -0.528 | -0.017 | -0.012 |
+| 3 | +0.055 | -0.177 | -0.164 |
+| 4 | +0.144 | -0.146 | -0.152 |
+| 5 | +0.254 | +0.023 | +0.035 |
+| 6 | +0.481 | +0.007 | +0.010 |
+| 7 | -0.371 | -0.145 | -0.152 |
+| 8 | -0.500 | -0.031 | -0.029 |
+| 9 | -0.274 | +0.012 | +0.023 |
+| 10 | +0.846 | -0.142 | -0.141 |
+| 11 | -0.044 | -0.045 | -0.044 |
+| 12 | -0.101 | -0.102 | -0.101 |
+| 13 | -0.990 | -0.003 | -0.003 |
+| 14 | +0.130 | -0.157 | -0.167 |
+| 15 | -0.112 | -0.109 | -0.112 |
 
 ## Set-up
 
-kuscal needs ngspice 45 with d_cosim and Icarus Verilog 13, Yosys, Magic, Python 3 with
-numpy and pytest, and `signoff`, the project's sign-off command, all on PATH, with the SKY130
-kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up and
+kuscal needs ngspice 45 with d_cosim and Icarus Verilog 13, Yosys, Magic, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy and pytest, and `signoff`,
+the project's sign-off command, all on PATH, with the SKY130 kit under `$PDK_ROOT`. On a fresh machine these two commands do all the set-up and
 checking:
 
 ```
@@ -196,7 +207,9 @@ make typical      # builds the co-simulation images and the core, and runs the d
 ```
 
 `make test` runs the measurement and model tests, the co-simulation smoke test and
-`signoff run` on every configuration in signoff/. `make crossings` runs the shortest
+`signoff run` on every configuration in signoff/. `make flow` runs the logic's flow by
+hand, and `make plots RUN=FOLDER LABEL="..."` draws the datasheet's plots from a sign-off
+run folder (doc/plots.py, with numpy and matplotlib). `make crossings` runs the shortest
 benches at the corner crossings once, outside CI (doc/design_notes.md, "Corner
 crossings"). Only the last line of `signoff run`,
 SIGNOFF PASS, is a sign-off. While rows or parts stand in signoff/pending the last line is
@@ -209,7 +222,7 @@ SIGNOFF OPEN, and CI prints that list.
 | CLK | in | 100 MHz clock; every cell and control moves on its falling edge |
 | IREF | in | 50 uA reference current into the chip |
 | IOUTP, IOUTN | out | current outputs, 50 ohm to VDD each |
-| code[9:0] | in | DAC code, two cycles of latency to the latches |
+| code[9:0] | in | DAC code, sampled on a rising edge and at the outputs from the falling edge after the next rising edge |
 | cmd, cmd_code, cmd_start | in | 1 trims the LSB bias, 2 searches the word of one MSB code, 3 does both for every code |
 | load_en, load_addr, load_data | in | writes word 1 to 15 (address 1 to 15) or the trim code (address 16) |
 | rd_addr, rd_data | in, out | reads back the words and the trim code |
@@ -226,14 +239,43 @@ of the 15 MSB cells, one per cycle, with L, and takes 530 cycles. Each word sear
 MSB cell j and the CALDAC at the trial word with L and the CALDAC at w[j-1], and takes 444
 cycles. A full calibration takes 7,190 cycles (71.9 us).
 
+## Model bench
+
+The model bench (benches/model_dies.py, `signoff sim signoff/kuscal.toml model`) builds the
+model of each corner from block runs at that corner alone. A run of one bias, array and
+CALDAC with mismatch off gives the nominal cells at both drain voltages (conversion, and
+the integrators' mean during a comparison) and the trim law. 24 seeded copies of bias,
+array and CALDAC give sigma(I)/I of every cell kind and the spread of the MSB bias
+against VBL. 12 seeded comparators give the offset and the integrators' volts per ampere,
+and a .noise run of the preamp its input noise. A .noise run of the array at mid-scale
+into its loads gives the output noise, an estimate, because ngspice's devices are silent
+in transient. A full-scale step up and down on the whole DAC gives the share of a step
+that each clock period shows. 500 dies are then drawn from these figures and run through
+the model's copy of the trim and word searches, with each die's comparator offset and
+noise, and measured: INL yield, clip rate, DNL after calibration, a 41.4 MHz tone (bin 53
+of 128) and a 10.16 MHz tone with the output noise added for the SNR. The MSB gate-area
+ratio is found by bisection on the MSB sigma that a design without trim or CALDAC needs
+for the same INL and DNL yield (capped at 99 %).
+
+## Logic flow
+
+flow/run_flow.sh takes kuscal_ctrl through the stock OpenROAD flow of the kit
+(sky130_fd_sc_hd, 10 ns clock) with slow and fast Liberty, and then times the routed
+result in one OpenROAD session per corner (sky130_fd_sc_hd ss at -40 C and 1.60 V, ff at
+100 C and 1.95 V) with a 5 % derate, and reports power with the typical Liberty at
+100 MHz (the code inputs switch on half the cycles, every other input on a tenth).
+`make flow` runs it by hand into build/flow.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | spice/ | one block a file, and the top |
 | rtl/ | kuscal_ctrl and its submodules |
-| benches/ | decks, command benches, the co-simulation wrapper and the logic testbench |
-| model/ | the Python model of the searches and the DNL, INL and SFDR measurements |
+| benches/ | decks, command benches (dnl, tone, model), the co-simulation wrapper and the logic testbench |
+| model/ | the Python model of the cells, searches and seeded dies, and the DNL, INL, SFDR and SNR measurements |
+| layout/ | the Magic script of the core, its extraction for the benches and its picture |
+| flow/ | the logic's stock OpenROAD flow: configuration, constraints and the bench script |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
 | tests/ | command files (cases/) and planted faults (faults/) |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table, design notes, plots and the script that draws them |

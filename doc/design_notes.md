@@ -359,4 +359,6 @@ key, and the sign-off matches it against the schematic. Two full-scale step runs
 (-40 C and 85 C, four runs sharing the cores) took 507 s and 473 s with it and 481 s and
 443 s with the schematic array and its top-level wire load, 6 % more, and settled in 0.867
 and 0.821 ns against 0.848 and 0.825 ns. The top-level wire load that stood in for the
-layout is gone.
+layout is gone. In the CI run of commit ad09a85 the six calibration decks (1,032 cycles
+now that a comparison takes 37) took 2,707 to 2,983 s, against 2,542 s at most for 1,010
+cycles with the schematic array in the run of b9e057b, and the whole CI run took 5,446 s.

@@ -1,0 +1,292 @@
+# kuscal datasheet
+
+kuscal is a 10-bit, 100 MS/s current-steering transmit DAC for SKY130. It steers 2 mA of
+full scale between two current outputs, each loaded with 50 ohm to VDD, and runs from a
+single 1.62 V to 1.98 V supply over -40 C to 85 C. The IP consists of an analog macro
+(`kuscal`, spice/kuscal.spice) and its control logic (`kuscal_ctrl`, rtl/), which you
+place on the same clock.
+
+The code is split into three segments. The top four bits drive 15 thermometer-coded MSB
+cells of 64 I_u, the next three bits drive 7 thermometer-coded cells of 8 I_u, and the
+last three bits drive binary cells of 1, 2 and 4 I_u. I_u is 2 mA / 1024. A dummy unit
+completes the lower segments, which together form the reference current L of 64 I_u.
+The MSB cells run from their own bias (VBM), and every other cell runs from the LSB bias
+(VBL), whose current a 5-bit trim code sets.
+
+The MSB cells are drawn small, and their mismatch is removed by a foreground
+calibration. First the trim search sets L equal to the mean MSB cell. Then a word search
+for each MSB code j stores a 6-bit word w[j]. A calibration DAC (CALDAC) of I_u/4 steps
+adds the word of the current MSB code to the output on every cycle, so each MSB
+transition is corrected by the difference of two neighbouring words. The comparisons
+are made on chip by two 65 pF integrators and a latched comparator, which CAL switches
+onto the array in place of the outputs. The method follows the foreground MSB
+calibration of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC,
+paper 7.2).
+
+## Operating conditions
+
+| parameter | condition |
+|---|---|
+| supply VDD | 1.62 V to 1.98 V |
+| temperature | -40 C to 85 C |
+| clock | 100 MHz, on CLK and the logic's clk |
+| reference IREF | 50 uA into the pin |
+| load | 50 ohm from each of IOUTP and IOUTN to VDD |
+
+Full scale follows IREF, at 40 times IREF by design. Each output swings by about 100 mV
+below VDD.
+
+## Pins of the analog macro
+
+| pin | direction | level | meaning |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V | supply and ground of every block |
+| CLK | in | CMOS, 0 to VDD | clock. The cell latches are open while CLK is low, so every output moves on its falling edge |
+| IREF | in | current | 50 uA reference, sunk by an NMOS diode to VSS |
+| IOUTP, IOUTN | out | current into the pin | I_P rises and I_N falls by I_u with every code step |
+| CMP | out | CMOS, 0 to VDD | comparator decision, 1 when window A integrated more charge, to the logic's cmp |
+| C0 to C14 | in | CMOS | MSB cells 1 to 15, 1 steers the cell to IOUTP |
+| C15 to C21 | in | CMOS | cells of 8 I_u |
+| C22, C23, C24 | in | CMOS | cells of 1, 2 and 4 I_u |
+| C25 | in | CMOS | dummy unit, low in conversion so that it flows into IOUTN |
+| K0 to K5 | in | CMOS | CALDAC bits of I_u/4 to 8 I_u |
+| K6 | in | CMOS | rounding cell of I_u/16, used by the searches only |
+| CAL | in | CMOS | 1 opens the output switches, connects the array's P side to the integrators and its N side to VDD |
+| SELA, SELB | in | CMOS | connect integrator A or B to the calibration bus |
+| PRE | in | CMOS | precharges both integrators to VDD |
+| STB | in | CMOS | strobes the comparator on its rising edge |
+| EN | in | CMOS | turns on the comparator's preamp bias |
+| T0 to T4 | in | CMOS | trim code of the LSB bias, 16 at the centre |
+
+Every digital input of the macro goes through a latch of its own, so all of them take
+effect at the same falling edge of CLK.
+
+## Ports of the control logic
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| clk | in | 1 | the same clock as CLK. Every flop moves on its rising edge |
+| rst_n | in | 1 | asynchronous reset, active low |
+| code | in | 10 | DAC code |
+| cmd, cmd_code, cmd_start | in | 2, 4, 1 | calibration command (see Commands and status) |
+| load_en, load_addr, load_data | in | 1, 5, 6 | write port of the register file |
+| rd_addr, rd_data | in, out | 5, 6 | read port of the register file |
+| busy | out | 1 | a calibration command is running |
+| cal_clip | out | 1 | a search of the last command ended at a range end |
+| cells | out | 26 | to C0 to C25 |
+| caldac | out | 7 | to K0 to K6 |
+| cal, sela, selb, pre, stb, en | out | 1 each | to the pins of the same name |
+| trim | out | 5 | to T0 to T4 |
+| cmp | in | 1 | from CMP |
+
+The logic's outputs change after the rising edge of clk, while the macro's latches are
+closed, and must settle before the falling edge, when the latches open. After reset the
+outputs select code 0, CALDAC word 32, trim 16, PRE high and the comparator off.
+
+## Conversion
+
+The code is sampled on a rising edge of clk. Its cells leave the logic's output flops at
+the next rising edge and reach IOUTP and IOUTN at the falling edge after that. In the same
+cycle the CALDAC carries the word w[m] of the code's top four bits m, with w[m] x I_u/4
+flowing into IOUTP and the rest of the CALDAC and the rounding cell into IOUTN. With every
+word at its reset value of 32 the CALDAC adds the same current at every code and the DAC
+runs uncalibrated. One LSB is I_u in each output and 2 I_u in I_P - I_N.
+
+While busy is high the code input is ignored, the output switches are open, and IOUTP
+and IOUTN carry no cell current.
+
+## Registers
+
+The register file holds the 15 words and the trim code. You write it through the load
+port and read it through the read port.
+
+| address | register | bits | reset | note |
+|---|---|---|---|---|
+| 0 | w[0] | 6 | 32 | fixed at 32. It has no register, so a write is ignored and a read returns 32 |
+| 1 to 15 | w[1] to w[15] | 6 | 32 | word of MSB code j |
+| 16 | trim | 5 | 16 | written from load_data[4:0], read back with bit 5 at 0 |
+| 17 to 31 | none | | | writes are ignored, reads return 0 |
+
+A write is taken on the rising edge of clk while load_en is high, and the new value is in
+use for the output at the next falling edge. The load port is closed while busy is high,
+so a write during a calibration is lost. rd_data follows rd_addr without a clock.
+
+You can store the words and trim of a calibration elsewhere and write them back later
+through the load port, which restores the calibrated state without a new calibration.
+
+## Commands and status
+
+A command is taken on the rising edge of clk at which cmd_start is high and busy is low.
+cmd and cmd_code need to be valid on that edge only. busy rises on the same edge and
+falls on the edge that stores the last result, so the result is readable as soon as busy
+is low. Drop cmd_start after one cycle, because a command still present when busy falls
+starts again.
+
+| cmd | cmd_code | action | cycles |
+|---|---|---|---|
+| 0 | any | none, but cal_clip is cleared | 0 |
+| 1 | any | trim search, stores the trim at address 16 | 530 |
+| 2 | 1 to 15 | word search for MSB code cmd_code, stores w[cmd_code] (cmd_code 0 acts as cmd 0) | 444 |
+| 3 | any | trim search, then word searches for codes 1 to 15 in order | 7,190 |
+
+cal_clip is cleared when a command is taken. It is set when any search of that command
+ends at 0 or at full scale (31 for the trim, 63 for a word) in either orientation, and it
+then stays set until the next command. A set cal_clip means that at least one stored
+value sits at a range end and may not be the right one.
+
+## Calibrating
+
+Each comparison takes 37 cycles. PRE clears both integrators in the first cycle,
+configuration X is integrated for 15 cycles in window A and configuration Y for 15 cycles
+in window B, STB strobes the comparator in the next to last cycle, and the logic
+registers CMP at its end and decides in the last cycle. A search decides one bit
+per comparison, most significant bit first, and then runs again with the windows swapped.
+It stores floor((a + b + 1)/2) of the two results a and b, so the comparator's offset and
+the order of the windows cancel.
+
+The trim search compares the 15 MSB cells, one per cycle, with L in five comparisons.
+Each trial trim is held 16 cycles before its comparison so that VBL settles, which gives
+2 x 5 x (16 + 37) = 530 cycles. The word search for code j compares MSB cell j with the
+CALDAC at the trial word against L with the CALDAC at w[j-1], in 2 x 6 x 37 = 444 cycles.
+Because each word refers to the one below it, the words must be searched in code order
+after the trim.
+
+To calibrate:
+
+1. Supply VDD, IREF and the clock, and reset the logic with rst_n. The benches start
+   a calibration no sooner than 20 cycles after reset, from a settled bias.
+2. Set cmd to 3 and hold cmd_start high for one cycle.
+3. Wait until busy falls, 7,190 cycles (71.9 us at 100 MHz) later. Do not use the output
+   in the meantime.
+4. Read cal_clip. If it is set, the stored trim or a word sits at a range end.
+5. If you need the values, read addresses 1 to 16 through the read port.
+
+Commands 1 and 2 repeat part of this. After a new trim (command 1) every word is stale,
+so run the word searches again for codes 1 to 15 in order.
+
+## Conversion after a calibration
+
+When busy falls, CAL and EN fall with it and the macro returns to conversion at the next
+falling edge of CLK. The first code converted is the one sampled on the rising edge
+before busy fell. A full calibration ends with the stored trim already in place, while a
+trim search alone (command 1) changes the trim from its last trial to the stored code as
+it ends.
+
+The benches show the following about this change.
+
+| bench | row | what it holds |
+|---|---|---|
+| bias | bias_vbm_en, bias_vbl_en | VBM and VBL, averaged over each of the 8 clock periods after CAL and EN rise or fall, stay within 50 uV of their mean over the 4 periods before |
+| hold | hold_settled | after an MSB transition on the reset words, the output in its second cycle is within 0.05 LSB of its value 20 cycles later |
+| step | settling | a full-scale step settles within 0.5 LSB in 7 ns |
+
+The dnl and tone benches load the stored trim and words into a new run and wait 16
+cycles before they measure, which is the time they allow VBL after every trim change.
+No bench converts directly after a calibration in the same run. To work in the
+conditions that the benches measured, discard 16 cycles after busy falls and after
+every trim that you write through the load port.
+
+## Stability and start-up
+
+No block contains a feedback amplifier or a self-biased loop, so no stability or
+start-up condition applies. Every bias is set by a diode-connected device fed from IREF
+or through a resistor, so no bias has a second operating point without current.
+
+| block | how its operating point is set |
+|---|---|
+| kuscal_bias | a reference diode on IREF, mirrored by an NMOS and a PMOS mirror into the 250 uA MSB diode (VBM), and into an LVT PMOS diode whose fixed and trim legs feed the LSB diode (VBL) |
+| kuscal_array, kuscal_caldac | sources on VBM or VBL with switch pairs, open loop |
+| kuscal_cmp | the preamp's own diode, fed from VDD through a poly resistor and a switch that EN closes. Two resistively loaded stages in open loop, then a StrongARM latch and a set-reset latch |
+| kuscal_latch | a cross-coupled keeper, written on every cycle while the latch is open |
+| kuscal_route | inverter delay chain and switches |
+| kuscal | one clock inverter |
+
+The only positive feedback is in the latches, which regenerate by design and are
+written on every clock cycle or reset before every strobe. The comparator's bus-switch
+control feeds each switch's gate back into the enables of the others, so that one opens
+before the next closes, but SELA, SELB and their idle state always force one gate of that
+path, so it holds no state of its own. The calibration is a loop through the logic, but
+it is a successive approximation with a fixed number of comparisons and has no analog
+dynamics.
+
+## Performance
+
+The figures come from the clean-clone CI run of commit ad09a85. In it the current-source
+array is its extracted layout in every bench and every other block is its schematic with
+estimated wire loads (marked "extracted core" below), the comparator's own benches use
+its schematic, and the model figures come from 500 seeded dies built from block runs of
+the same netlists at each corner. tt is 1.8 V and 27 C, ss_cold is the slow corner at
+1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C. Two seeded mismatch
+samples are run where the table gives two figures.
+
+| parameter | limit | tt | ss_cold | ff_hot | source |
+|---|---|---|---|---|---|
+| MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.140, 0.177 | 0.216, 0.184 | 0.153, 0.180 | extracted core, dnl bench |
+| MSB-transition DNL before calibration (LSB) | printed | 0.760, 0.990 | 0.905, 1.127 | 0.625, 0.889 | extracted core, dnl bench |
+| model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.012, 0.013 | 0.011, 0.014 | 0.012, 0.015 | model and extracted core, dnl bench |
+| dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 99.8 | 99.8 | model, 500 dies |
+| calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.42 | 0.41 | model, 500 dies |
+| dies with a word or trim at a range end (%) | | 0 | 0 | 0 | model, 500 dies |
+| SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 64.2 | 65.0 | 63.1 | extracted core, tone bench |
+| SFDR near 41 MHz, reached by 95 % of dies (dBc) | 62 (stretch) | 62.8 | 68.3 | 66.4 | model with the measured step |
+| SNR, reached by 95 % of dies (dB) | 58 (stretch) | 60.4 | 60.5 | 60.5 | model, with output noise from .noise |
+| output noise, 10 kHz to 50 MHz (nA rms) | | 299 | 281 | 316 | .noise estimate, extracted core |
+| full-scale current (mA) | 1.9 to 2.1 | 2.012 | 1.937 | 2.071 | extracted core, dc bench |
+| full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.84 at -40 C, 0.85 at 85 C | | extracted core, step bench |
+| analog power with the tone (mW) | 9 or less | 4.99 | | | extracted core, tone bench |
+| logic power at 100 MHz (mW) | reported | 3.53 | | | flow bench, typical Liberty |
+| comparator offset, mean and 3 sigma (mV) | within 2 | 1.34 | 1.31 | 1.39 (1.40 at 1.62 V) | schematic, 20 samples |
+| comparator input noise (uV rms) | 200 or less | 83 to 85 | 69 to 70 | 96 to 99 | schematic, .noise estimate |
+
+The .noise figures are estimates, because ngspice has no periodic noise analysis and its
+devices are silent in transient. The SNR adds the output noise estimate to the model's
+record of a 10.16 MHz tone, and the 41 MHz tone (bin 53 of 128) is played through the
+model with the share of a full-scale step that each clock period shows, measured on the
+whole DAC at the same corner. The logic routes with no violation, and its worst slack
+over the slow and fast Liberty corners with a 5 % derate is +0.42 ns for setup and
++0.24 ns for hold.
+
+A design without trim and CALDAC would need an MSB sigma(I)/I of 0.16 to 0.17 % to reach
+the same INL and DNL yield, against 0.58 to 0.74 % in kuscal, so the calibration saves
+12 to 20 times the MSB gate area (model bench).
+
+## Linearity before and after calibration
+
+![MSB-transition DNL before and after calibration](dnl_msb.png)
+
+The DNL of each MSB transition on transistors, first with every word at 32 and then with
+the trim and code-1 word that the transistors' own calibration stored and the words 2 to
+15 that the model's search gives from there, for every corner and mismatch sample of the
+run.
+
+![Calibrated INL over 500 model dies](inl_model.png)
+
+The share of 500 seeded model dies at each corner whose largest calibrated INL is at or
+below a given value, drawn against the 0.6 LSB limit and the 95 % line.
+
+## Spectrum of a tone
+
+![Spectrum of the 10.16 MHz tone](tone_spectrum.png)
+
+The tone is 128 samples at bin 13 (10.16 MHz), converted with the trim and words that
+the model's copy of the search gives for the DC currents of the same circuit. The
+spectrum is taken from the clock-period means of I_P - I_N without a window, and the
+largest spur is marked.
+
+## Full-scale step
+
+![Full-scale step](step_fullscale.png)
+
+The code steps from 0 to 1023, and time is counted from the falling clock edge that
+latches the new code. The lower panel shows the error in LSB against the final value and
+against the output 100 clock periods later, which the settling row judges, because the
+clock feedthrough repeats in every period and cancels in that comparison.
+
+## Layout
+
+![Core layout](kuscal_array_layout.png)
+
+The current-source array is drawn in layout/kuscal_array.tcl. Each MSB cell is split into
+two halves placed point-symmetrically about the centre of the core, around the lower
+segments' units, and a ring of dummy devices surrounds the array. The other blocks are
+not drawn yet.

@@ -252,6 +252,10 @@ the same INL and DNL yield, against 0.58 to 0.74 % in kuscal, so the calibration
 
 ## Linearity before and after calibration
 
+The plots of this datasheet, but for the layout, are drawn by doc/plots.py (`make plots`)
+from the run folders of the CI run of commit ad09a85, and each names its run, corner and
+source.
+
 ![MSB-transition DNL before and after calibration](dnl_msb.png)
 
 The DNL of each MSB transition on transistors, first with every word at 32 and then with

@@ -120,6 +120,15 @@ def run_ngspice(folder, name, output=None):
     return text
 
 
+# Comparator alone with its preamp on, the bus idle and the latch in reset
+IDLE_COMPARATOR = [
+    "VDD vdd 0 {vdd}",
+    "RPRE 0 pre 100", "RSELA 0 sela 100", "RSELB 0 selb 100", "RSTB 0 stb 100", "REN vdd en 100",
+    "CDAC calbus 0 500f",
+    "XCMP calbus sela selb pre stb en cmp vdd 0 kuscal_cmp",
+]
+
+
 def integrator_farads(runs, drop=0.17, frequency=1e6):
     """Capacitance at INTA at the corner, with the comparator idle and INTA below VDD by drop.
 
@@ -132,10 +141,7 @@ def integrator_farads(runs, drop=0.17, frequency=1e6):
         "* kuscal integrator capacitance",
         f'.include "{runs.header}"',
         f'.include "{runs.netlist}"',
-        "VDD vdd 0 {vdd}",
-        "RPRE 0 pre 100", "RSELA 0 sela 100", "RSELB 0 selb 100", "RSTB 0 stb 100", "REN vdd en 100",
-        "CDAC calbus 0 500f",
-        "XCMP calbus sela selb pre stb en cmp vdd 0 kuscal_cmp",
+        *IDLE_COMPARATOR,
         f"VLEVEL xcmp.inta 0 dc {runs.vdd - drop:.4f} ac 1",
         ".control",
         "set num_threads=1",

@@ -6,6 +6,7 @@ import time
 import numpy as np
 
 from kuscal_bench import (
+    IDLE_COMPARATOR,
     PERIOD,
     SETTLE,
     UNIT,
@@ -18,7 +19,6 @@ from model.cells import MSB_COUNT, TRIM_TOP, Cells, CellSpread, TrimLaw, draw_ce
 from model.dynamic import make_kernel, period_means
 from model.measure import coherent_tone_codes, sfdr_dbc, snr_db
 from model.population import (
-    CENTRE_WORDS,
     RESET_TRIM,
     linearity_yield,
     run_die,
@@ -239,10 +239,7 @@ class Blocks:
         """Preamp input noise of the nominal comparator, from .noise."""
         vdd = self.vdd
         body = [
-            "VDD vdd 0 {vdd}",
-            "RPRE 0 pre 100", "RSELA 0 sela 100", "RSELB 0 selb 100", "RSTB 0 stb 100", "REN vdd en 100",
-            "CDAC calbus 0 500f",
-            "XCMP calbus sela selb pre stb en cmp vdd 0 kuscal_cmp",
+            *IDLE_COMPARATOR,
             f"VLEVEL xcmp.intb 0 {vdd - 0.2:.4f}",
             "VIN xcmp.inta xcmp.intb dc 0 ac 1",
         ]
@@ -377,7 +374,6 @@ def step_kernel(runs):
 def main():
     runs = Runs()
     blocks = Blocks(runs)
-    vdd = runs.vdd
 
     # Nominal die: trim law, cells at both drains
     array, caldac, law = blocks.cells("nominal", 1, list(range(TRIM_TOP + 1)),

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .checks import integer_code, numeric_array
+from .checks import numeric_array
 from .transfer import CODES, cell_states
 
 

@@ -323,20 +323,23 @@ its preamp.
 The dnl bench compared one window's integrator drop with 15 cycles x I / 65 pF, and the
 two differed by 3 % at tt, 10 % at ff_hot and 13 % at ss_cold. The capacitance at INTA,
 read from an AC run of kuscal_cmp at each corner with INTA 0.17 V below VDD, is 66.6 pF
-at tt, 74.8 pF at ss_cold and 58.8 pF at ff_hot (the kit's MIM corners), which accounts
-for the three differences. The dnl bench now runs that AC deck and prints the drop against
-its own corner's capacitance as integrator_ratio.
+at tt, 74.8 pF at ss_cold and 58.8 pF at ff_hot (the kit's MIM corners, schematic, in the
+dnl runs of the CI run of commit ad09a85), which accounts for the three differences. The
+dnl bench now runs that AC deck and prints the drop against its own corner's capacitance
+as integrator_ratio, which was 0.992 to 0.998 in the six dnl runs of that CI run.
 
 ## Comparator decision with half a period
 
-The first run of the stock flow on kuscal_ctrl missed setup by 3.32 ns at the slow corner
+The first run of the stock flow on kuscal_ctrl (`signoff sim signoff/kuscal.toml flow` on
+the tree of commit 0c53157 with flow/ added) missed setup by 3.32 ns at the slow corner
 (sky130_fd_sc_hd ss, -40 C, 1.60 V, with the 5 % derate). STB reaches the comparator
 through its latch at the falling edge in the middle of the strobe cycle, so CMP arrived
 about 6.5 ns after the rising edge that ends it, and the SAR's decision, the rounding
 adder and the register-file write behind CMP need 6 to 7 ns at that corner. Selecting
 between both precomputed outcomes with CMP last still missed by 2.5 ns. CMP is now
 registered at the end of the strobe cycle, and the decision is taken in one more idle
-cycle, so a comparison takes 37 cycles, the trim search 530 and each word search 444.
+cycle, so a comparison takes 37 cycles, the trim search 530 and each word search 444. The
+flow then met setup by 0.42 ns and hold by 0.24 ns (CI run of commit ad09a85).
 
 The same run showed three smaller faults. Adders mapped to the kit's full-adder cells
 rippled for over 4 ns at the slow corner, so adders are mapped to plain gates. The

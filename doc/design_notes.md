@@ -331,7 +331,7 @@ as integrator_ratio, which was 0.992 to 0.998 in the six dnl runs of that CI run
 ## Comparator decision with half a period
 
 The first run of the stock flow on kuscal_ctrl (`signoff sim signoff/kuscal.toml flow` on
-the tree of commit 0c53157 with flow/ added) missed setup by 3.32 ns at the slow corner
+the working tree after commit ee0621a, with flow/ added) missed setup by 3.32 ns at the slow corner
 (sky130_fd_sc_hd ss, -40 C, 1.60 V, with the 5 % derate). STB reaches the comparator
 through its latch at the falling edge in the middle of the strobe cycle, so CMP arrived
 about 6.5 ns after the rising edge that ends it, and the SAR's decision, the rounding

@@ -109,7 +109,7 @@ module kuscal_sequencer (
                 word_index_next  = cmd_code;
             end
         end else if (busy && settle) begin
-            // Hold the trial trim
+            // Hold the trim for VBL
             if (phase == LAST_SETTLE) begin
                 settle_next = 1'b0;
                 phase_next  = '0;
@@ -142,8 +142,10 @@ module kuscal_sequencer (
                     write_enable = 1'b1;
                     swapped_next = 1'b0;
                     if (run_all && (trim_search || word_index != 4'd15)) begin
+                        // Hold the stored trim before word 1 as after a
+                        // trial, because TRIM moves from the last trial here
                         trim_search_next = 1'b0;
-                        settle_next      = 1'b0;
+                        settle_next      = trim_search;
                         trial_next       = WORD_FIRST;
                         mask_next        = WORD_FIRST;
                         word_index_next  = trim_search ? 4'd1 : word_index + 4'd1;

@@ -148,6 +148,18 @@ module kuscal_cosim #(
                            token_count - 1));
     endtask
 
+    // Present a calibration command for one cycle
+    task automatic start_command();
+        fields(2);
+        number(1, 0, 3, value_a);
+        number(2, 0, 15, value_b);
+        cmd <= value_a[1:0];
+        cmd_code <= value_b[3:0];
+        cmd_start <= 1'b1;
+        @(posedge clk);
+        cmd_start <= 1'b0;
+    endtask
+
     initial begin : sequencer
         // Open files
         // ngspice lowers the case of sim_args and reads '=' in them as a
@@ -202,14 +214,7 @@ module kuscal_cosim #(
                     @(posedge clk);
                     load_en <= 1'b0;
                 end else if (tokens[0] == "cal") begin
-                    fields(2);
-                    number(1, 0, 3, value_a);
-                    number(2, 0, 15, value_b);
-                    cmd <= value_a[1:0];
-                    cmd_code <= value_b[3:0];
-                    cmd_start <= 1'b1;
-                    @(posedge clk);
-                    cmd_start <= 1'b0;
+                    start_command();
 
                     // Wait for busy to fall
                     count = 0;
@@ -222,6 +227,8 @@ module kuscal_cosim #(
                     end
                     log_line($sformatf("cal_done %0.3f cycles=%0d clip=%0d", $realtime, count,
                                        cal_clip));
+                end else if (tokens[0] == "issue") begin
+                    start_command();
                 end else if (tokens[0] == "dump") begin
                     fields(0);
 
@@ -235,6 +242,7 @@ module kuscal_cosim #(
                         log_line($sformatf("word %0d %0d", value_a, rd_data));
                     end
                     log_line($sformatf("clip %0d", cal_clip));
+                    log_line($sformatf("busy %0d", busy));
                 end else if (tokens[0] == "round") begin
                     fields(1);
                     number(1, 0, 1, value_a);

@@ -8,6 +8,12 @@ module kuscal_ctrl_tb;
     localparam logic [25:0] REFERENCE_CELLS = 26'h3FF8000;
     localparam int PRINT_LIMIT = 8;
 
+    // Busy cycles of each command
+    localparam int TRIM_CYCLES = 530;
+    localparam int HOLD_CYCLES = 16;
+    localparam int WORD_CYCLES = 444;
+    localparam int ALL_CYCLES  = TRIM_CYCLES + HOLD_CYCLES + 15 * WORD_CYCLES;
+
     // Clock and stimulus
     logic        clk = 1'b0;
     logic        rst_n = 1'b1;
@@ -382,14 +388,15 @@ module kuscal_ctrl_tb;
         end
     endtask
 
-    task automatic check_settle(input int trial);
-        for (int n = 0; n < 16; n++) begin
+    // Cycle checker for a hold on one trim, array idle
+    task automatic check_settle(input int trim_code, input string what);
+        for (int n = 0; n < HOLD_CYCLES; n++) begin
             if (busy !== 1'b1 || {cal, sela, selb, pre, stb, en} !== 6'b100101)
-                fail($sformatf("%s settle %0d: busy %b controls %b", case_name, n, busy,
+                fail($sformatf("%s %s %0d: busy %b controls %b", case_name, what, n, busy,
                                {cal, sela, selb, pre, stb, en}));
-            if (cells !== '0 || caldac !== '0 || trim !== trial)
-                fail($sformatf("%s settle %0d: cells %h caldac %b trim %0d, trial %0d", case_name,
-                               n, cells, caldac, trim, trial));
+            if (cells !== '0 || caldac !== '0 || trim !== trim_code)
+                fail($sformatf("%s %s %0d: cells %h caldac %b trim %0d, expected %0d", case_name,
+                               what, n, cells, caldac, trim, trim_code));
             @(negedge clk);
         end
     endtask
@@ -406,7 +413,7 @@ module kuscal_ctrl_tb;
             for (int b = top; b >= 0; b--) begin
                 trial = ends[swapped] | (1 << b);
                 if (trim_search)
-                    check_settle(trial);
+                    check_settle(trial, "trial hold");
                 check_comparison(trim_search, swapped, j, trial, decision);
                 keep = decision ^ swapped ^ !trim_search;
                 if (keep)
@@ -439,9 +446,11 @@ module kuscal_ctrl_tb;
 
         if (command == 1 || command == 3)
             check_search(1'b1, 0);
-        if (command == 3)
+        if (command == 3) begin
+            check_settle(shadow_trim, "stored trim hold");
             for (int i = 1; i < 16; i++)
                 check_search(1'b0, i);
+        end
         if (command == 2 && j != 0)
             check_search(1'b0, j);
 
@@ -477,10 +486,40 @@ module kuscal_ctrl_tb;
     // Calibrate with the cycle checker and the model side by side
     task automatic calibrate(input int command, input int j);
         int expected_cycles;
-        expected_cycles = command == 2 ? 444 : command == 1 ? 530 : 530 + 15 * 444;
+        expected_cycles = command == 2 ? WORD_CYCLES : command == 1 ? TRIM_CYCLES : ALL_CYCLES;
         model_command(command, j);
         run_command(command, j, expected_cycles);
         compare_with_model();
+    endtask
+
+    // Watch TRIM from the trim search's last strobe to word 1's first window
+    // The precharge cycle of word 1 also shows the stored trim with the array
+    // idle, so it is taken off the count.
+    task automatic measure_trim_hold(output int last_trial, output int stored, output int held);
+        int strobes, idle_cycles;
+        strobes = 0;
+        while (strobes < 10) begin
+            @(negedge clk);
+            if (stb === 1'b1)
+                strobes++;
+        end
+        last_trial = trim;
+
+        // Step past the decision cycle
+        @(negedge clk);
+        @(negedge clk);
+        stored = trim;
+        idle_cycles = 0;
+        while (sela !== 1'b1) begin
+            if (trim === stored && cells === '0 && caldac === '0
+                && {cal, sela, selb, pre, stb, en} === 6'b100101)
+                idle_cycles++;
+            else
+                fail($sformatf("%s: trim %0d cells %h caldac %b controls %b before word 1",
+                               case_name, trim, cells, caldac, {cal, sela, selb, pre, stb, en}));
+            @(negedge clk);
+        end
+        held = idle_cycles - 1;
     endtask
 
     // Count x and z on every output
@@ -674,7 +713,7 @@ module kuscal_ctrl_tb;
         offset = -0.3;
         model_command(3, 0);
         fork
-            run_command(3, 0, 530 + 15 * 444);
+            run_command(3, 0, ALL_CYCLES);
             begin
                 cycles(40);
                 load(16, 2);
@@ -702,7 +741,7 @@ module kuscal_ctrl_tb;
 
         model_command(2, 6);
         fork
-            run_command(2, 6, 444);
+            run_command(2, 6, WORD_CYCLES);
             begin
                 cycles(100);
                 load(10, 5);
@@ -722,6 +761,27 @@ module kuscal_ctrl_tb;
             if (n >= 1)
                 check_conversion(10'((n - 1 < 64 ? n - 1 : 63) * 16 + 5), "after calibration");
         end
+        end_case();
+
+        // Hold of the stored trim
+        begin_case("stored trim held before word 1");
+        plant_cells(0.015);
+        offset = 0.9;
+        fork
+            calibrate(3, 0);
+            begin
+                int last_trial, stored, held;
+                measure_trim_hold(last_trial, stored, held);
+                $display("  trim moves from trial %0d to stored %0d, held %0d cycles before word 1",
+                         last_trial, stored, held);
+                if (stored == last_trial)
+                    fail("the last trial equals the stored trim, so the hold goes unseen");
+                if (stored != model_trim)
+                    fail($sformatf("held trim %0d, model %0d", stored, model_trim));
+                if (held != HOLD_CYCLES)
+                    fail($sformatf("stored trim held %0d cycles, expected %0d", held, HOLD_CYCLES));
+            end
+        join
         end_case();
 
         // Reset during a calibration

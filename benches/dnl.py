@@ -9,14 +9,18 @@ from kuscal_bench import (
     SETTLE,
     TRIM_SETTLE,
     BenchError,
+    OperatingPoints,
     Runs,
     agreement,
     agreement_codes,
     cells_from_dc,
+    clocked_points,
     command,
     check_agreement,
+    comparison_loads,
+    comparator_model,
     describe_cells,
-    dc_sequence,
+    dc_states,
     integrator_farads,
     output,
     trim_steps,
@@ -29,6 +33,10 @@ CURRENTS = ["i(vloadp)", "i(vloadn)"]
 INTEGRATORS = ["v(xdut.xcmp.inta)", "v(xdut.xcmp.intb)"]
 TRIM_CYCLES = 530
 WORD_CYCLES = 444
+
+# Command 3 stores w[1] this many cycles after it is issued: the trim search,
+# the stored trim's hold and the code-1 search, with two cycles to spare
+WORD1_STORED = TRIM_CYCLES + TRIM_SETTLE + WORD_CYCLES + 2
 
 
 def step_codes(tag):
@@ -57,40 +65,45 @@ def stepped_dnl(waves, sequence, tag):
 def integrator_drop(waves, sequence):
     """INTA over window A of the code-1 search's first comparison.
 
-    INTA sits at VDD from the precharge until the window opens in cycle 2,
+    The code-1 search starts once the trim search and the stored trim's hold
+    are over. INTA sits at VDD from the precharge until the window opens in cycle 2,
     and holds its final value from cycle 17 to the next precharge in cycle 37,
     so both samples stand a few cycles clear of any edge.
     """
-    starts = [time for time, text in sequence.starts if text == "cal 2 1"]
-    if len(starts) != 1:
-        raise BenchError("the sequence log does not show the code-1 search starting")
-    before = waves.highest(INTEGRATORS[0], starts[0], starts[0] + 8 * PERIOD)
-    after = waves.at(INTEGRATORS[0], starts[0] + 26 * PERIOD)
+    issued = [time for time, text in sequence.starts if text == "issue 3 0"]
+    if len(issued) != 1:
+        raise BenchError("the sequence log does not show command 3 issued once")
+    start = issued[0] + (TRIM_CYCLES + TRIM_SETTLE) * PERIOD
+    before = waves.highest(INTEGRATORS[0], start, start + 8 * PERIOD)
+    after = waves.at(INTEGRATORS[0], start + 26 * PERIOD)
     return before - after
 
 
 def main():
     runs = Runs()
 
-    # Trim and code-1 search on transistors
-    calibration = SETTLE + agreement_codes() + ["cal 1 0", "cal 2 1", "dump"]
-    sequence, waves = runs.run("cal", calibration, CURRENTS + INTEGRATORS,
-                               TRIM_CYCLES + WORD_CYCLES + 4)
-    if len(sequence.calibrations) != 2 or sequence.trim is None or 1 not in sequence.words:
-        raise BenchError("the calibration run did not finish both searches")
-    for (_, cycles), expected in zip(sequence.calibrations, (TRIM_CYCLES, WORD_CYCLES)):
-        if cycles != expected:
-            raise BenchError(f"a search took {cycles} cycles, not {expected}")
+    # Command 3 on transistors, read back once w[1] is stored
+    calibration = SETTLE + agreement_codes() + ["issue 3 0", f"idle {WORD1_STORED}", "dump"]
+    sequence, waves = runs.run("cal", calibration, CURRENTS + INTEGRATORS)
+    if sequence.trim is None or 1 not in sequence.words:
+        raise BenchError("the calibration run did not read back the trim and w[1]")
     trim, w1 = sequence.trim, sequence.words[1]
-    cal_agreement = agreement(waves, sequence)
+    cal_agreement = agreement(clocked_points(waves, sequence))
     drop = integrator_drop(waves, sequence)
     print(f"transistors: trim {trim}, w[1] {w1}, cal_clip {sequence.clip}", flush=True)
 
     # DC bench of the same circuit and seed at the transistors' trim
-    dc_log, dc_waves = runs.run("dc", dc_sequence(trim, w1), CURRENTS)
-    check_agreement(cal_agreement, agreement(dc_waves, dc_log), ("calibration", "DC"))
-    cells = cells_from_dc(dc_waves, dc_log, trim)
+    points = OperatingPoints(runs)
+    states = dc_states(trim)
+    conversion = points.run("dc", states)
+    check_agreement(cal_agreement, agreement(conversion), ("calibration", "DC"))
+    cells = cells_from_dc(conversion, trim)
     describe_cells(cells, trim)
+
+    # The same cells with their drains where the integrators hold them
+    compared = cells_from_dc(points.run("compared", comparison_loads(states, conversion)), trim, side="positive")
+    print(f"compared against conversion: msb {compared.msb.mean() / cells.msb.mean():.5f}, "
+          f"L {compared.reference(trim) / cells.reference(trim):.5f}", flush=True)
 
     # Integrator drop against the DC currents
     window_current = cells.msb[0] + cells.caldac_current(32, trim)
@@ -100,7 +113,7 @@ def main():
           f"= {expected * 1e3:.2f} mV (ratio {drop / expected:.4f})", flush=True)
 
     # Stored trim and code-1 word against the ideal ones of the same currents
-    step_down, step_up = trim_steps(dc_waves, dc_log, cells, trim)
+    step_down, step_up = trim_steps(conversion, cells, trim)
     trim_error = trim_error_steps(cells.msb.mean(), cells.reference(trim), step_down, step_up)
     w1_error = word_error_steps(cells, 1, trim, 32, w1)
     steps_text = " ".join(f"{name} {value / UNIT:.4f} I_u" for name, value in (("down", step_down), ("up", step_up))
@@ -108,10 +121,11 @@ def main():
     print(f"trim steps: {steps_text}; trim error {trim_error:+.3f} steps, w[1] error {w1_error:+.3f} steps",
           flush=True)
 
-    # Model words from the transistors' trim and code-1 word
-    own = calibrate(cells)
+    # Model words from the transistors' trim and code-1 word, compared as the chip compares
+    comparator = comparator_model(runs, farads)
+    own = calibrate(compared, **comparator)
     print(f"model alone: trim {own.trim}, w[1] {own.words[1]} (transistors: trim {trim}, w[1] {w1})", flush=True)
-    model = calibrate(cells, start_trim=trim, start_w1=w1)
+    model = calibrate(compared, start_trim=trim, start_w1=w1, **comparator)
     words = [int(word) for word in model.words]
     print("words: " + " ".join(str(word) for word in words), flush=True)
 

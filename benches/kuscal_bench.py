@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -23,6 +24,23 @@ from model.cells import (  # noqa: E402
 
 PERIOD = 10e-9
 COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
+HARNESS = ROOT / "benches" / "harness.spice"
+POINTS = "points.txt"
+
+# Latch inputs that the logic drives, in the top's port order
+INPUTS = ([f"c{index}" for index in range(26)] + [f"k{index}" for index in range(7)]
+          + ["cal", "sela", "selb", "pre", "stb", "en"] + [f"t{index}" for index in range(5)])
+RESET_TRIM = 16
+RESET_WORD = 32
+
+# Drain of a cell at the integrators' mean during a comparison
+COMPARISON_DROP = 0.17
+LOAD_OHMS = 50
+
+# Comparator at the limits of its own rows: offset at 3 sigma, noise rms
+COMPARATOR_OFFSET = 2e-3
+COMPARATOR_NOISE = 200e-6
+WINDOW_CYCLES = 15
 
 # Tolerances of every run; with reltol 3e-3 the held-code currents moved by up
 # to 0.46 uA, with 1e-3 they lie within 0.3 nA of a 1e-4 run
@@ -63,6 +81,7 @@ class Runs:
         self.netlist = Path(setting("SIGNOFF_NETLIST"))
         self.corner = setting("SIGNOFF_CORNER")
         self.vdd = float(setting("SIGNOFF_VDD"))
+        self.temp = float(setting("SIGNOFF_TEMP"))
         if not COSIM_IMAGE.exists():
             raise BenchError(f"{COSIM_IMAGE} is missing; run make build first")
 
@@ -118,6 +137,151 @@ def run_ngspice(folder, name, output=None):
         detail = errors[0] if errors else f"exit {done.returncode}"
         raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'}")
     return text
+
+
+# Operating points of the whole DAC
+def static_harness():
+    """The bench harness with the logic and its bridges replaced by static sources.
+
+    The sources drive the same 1 kohm resistors into the latches, and no MOS
+    instance is added or moved, so one seed still gives the same die. CLK
+    sits low at an operating point, so every latch is open and follows its
+    input.
+    """
+    lines, skipping = [], False
+    for line in HARNESS.read_text().splitlines():
+        if line.startswith("+"):
+            if not skipping:
+                lines.append(line)
+            continue
+        words = line.split()
+        skipping = bool(words) and (words[0].upper().startswith("A") or
+                                    (words[0].lower() == ".model" and words[1].startswith("bridge")))
+        if not skipping:
+            lines.append(line)
+    lines += ["", "* static logic levels"]
+    lines += [f"VS{name} {name}_a 0 dc 0" for name in INPUTS]
+    return "\n".join(lines) + "\n"
+
+
+def input_levels(code, word, trim, rounding=False):
+    """Logic levels of the 44 latch inputs for one static state in conversion.
+
+    word is the CALDAC word that the lookup gives for the code's MSB part.
+    rounding steers the rounding cell to IOUTP, which only a bench does.
+    """
+    msb, ulsb = code >> 6, (code >> 3) & 7
+    cells = [int(msb > index) for index in range(MSB_COUNT)] + [int(ulsb > index) for index in range(7)]
+    cells += [(code >> bit) & 1 for bit in range(3)] + [0]
+    caldac = [(word >> bit) & 1 for bit in range(len(CALDAC_WEIGHTS))] + [int(rounding)]
+    controls = [0, 0, 0, 1, 0, 0]
+    trim_bits = [(trim >> bit) & 1 for bit in range(5)]
+    return dict(zip(INPUTS, cells + caldac + controls + trim_bits))
+
+
+class Condition(NamedTuple):
+    vdd: float
+    temp: float
+
+
+class OperatingPoints:
+    """Labelled static states of the whole DAC, solved in one ngspice process.
+
+    Each state is (label, levels), with levels from input_levels. A state
+    may also move the loads' far ends (drops below VDD of IOUTP and IOUTN
+    at that state's currents) or the supply and temperature.
+    """
+
+    def __init__(self, runs):
+        self.runs = runs
+
+    def deck(self, name, control):
+        lines = [
+            f"* kuscal {name} operating points",
+            f'.include "{self.runs.header}"',
+            f'.include "{self.runs.netlist}"',
+            f'.include "{ROOT / "spice" / "kuscal.spice"}"',
+            static_harness(),
+            ".control",
+            f"option {TOLERANCE}",
+
+            # Every point goes straight to gmin stepping, because the direct
+            # Newton attempt from zero fails on the whole DAC and costs 40 %
+            "option noopiter",
+            "set num_threads=1",
+            "set numdgt=12",
+            *control,
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def run(self, name, states, supply=False):
+        """Solve every state and return {label: (I_P, I_N[, I_VDD])} in amperes.
+
+        states holds (label, levels) or (label, levels, condition, loads):
+        condition is None for the corner's own supply and temperature, loads
+        None for the bench's loads or (V_P, V_N), the values of VLOADP and
+        VLOADN.
+        """
+        control, current, vdd = [], {}, self.runs.vdd
+        condition_now, loads_now = None, (0.0, 0.0)
+        for label, levels, condition, loads in ((tuple(state) + (None, None))[:4] for state in states):
+            condition = condition or Condition(self.runs.vdd, self.runs.temp)
+            if condition != condition_now:
+                vdd = condition.vdd
+                control += [f"option temp={condition.temp:g}", f"alter VDDA dc = {vdd:.4f}"]
+                current = {}
+                condition_now = condition
+            loads = loads or (0.0, 0.0)
+            if loads != loads_now:
+                control += [f"alter VLOADP dc = {loads[0]:.6f}", f"alter VLOADN dc = {loads[1]:.6f}"]
+                loads_now = loads
+            for node, level in levels.items():
+                if current.get(node) != level:
+                    control.append(f"alter VS{node} dc = {vdd * level:.4f}")
+                    current[node] = level
+            control += ["op", f"echo point {label} >> {POINTS}"]
+            control += [f"print {vector} >> {POINTS}" for vector in self.currents(supply)]
+
+        folder = self.runs.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / POINTS).unlink(missing_ok=True)
+        (folder / "deck.sp").write_text(self.deck(name, control))
+        print(f"{name}: {len(states)} operating points at {self.runs.corner}", flush=True)
+        text = run_ngspice(folder, name, POINTS)
+        if "transient op started" in text.lower():
+            raise BenchError(f"an operating point fell back to a transient; see {folder / 'ngspice.log'}")
+        return self.parse((folder / POINTS).read_text(), [state[0] for state in states], supply, folder)
+
+    @staticmethod
+    def currents(supply):
+        return ["i(vloadp)", "i(vloadn)"] + (["i(vdda)"] if supply else [])
+
+    @classmethod
+    def parse(cls, text, labels, supply, folder):
+        """Currents printed after each point's label, in the order they were asked for."""
+        names = cls.currents(supply)
+        points, label, values = {}, None, []
+        for line in text.splitlines():
+            words = line.split()
+            if not words:
+                continue
+            if len(words) == 2 and words[0] == "point" and label is None:
+                label, values = words[1], []
+                continue
+            match = re.match(r"^\s*(i\(\w+\))\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if label is None or not match or match[1].lower() != names[len(values)]:
+                raise BenchError(f"unexpected line '{line.strip()}' in {folder / POINTS}")
+            values.append(float(match[2]))
+            if len(values) == len(names):
+                points[label] = tuple(values)
+                label = None
+        missing = [label for label in labels if label not in points]
+        if missing or len(points) != len(labels):
+            raise BenchError(f"operating points {', '.join(missing[:3])} did not print their currents; "
+                             f"see {folder / 'ngspice.log'}")
+        return points
 
 
 # Comparator alone with its preamp on, the bus idle and the latch in reset
@@ -264,71 +428,103 @@ def output(waves, sequence, label):
 
 
 # DC bench of the cells at one trim code
-def dc_sequence(trim, w1, trim_sides=True):
-    """Codes that give every cell current, with w[1] and the trim loaded first.
+def dc_states(trim, trim_sides=True, trim_law=False):
+    """Static states that give every cell current at a trim code.
 
-    trim_sides adds L at the trim codes either side of the stored one.
+    The agreement states come first, at the reset trim and words. trim_sides
+    adds L at the trim codes either side of the stored one, and trim_law L at
+    every trim code.
     """
-    lines = SETTLE + agreement_codes() + [f"load 16 {trim}", f"load 1 {w1}", f"idle {TRIM_SETTLE}"]
-    lines += ["code 0 2 zero"]
-    lines += [f"code {8 * u} 2 ulsb{u}" for u in range(1, 8)]
-    lines += [f"code {b} 2 llsb{b}" for b in (1, 2)] + ["code 4 3 llsb4"]
+    states = [(label, input_levels(code, RESET_WORD, RESET_TRIM)) for label, code in AGREEMENT_CODES]
 
-    # MSB cells across their own transitions, with every word at 0
-    lines += [f"load {j} 0" for j in range(1, MSB_COUNT + 1)]
+    def at(label, code, word=RESET_WORD, code_trim=trim, rounding=False):
+        states.append((label, input_levels(code, word, code_trim, rounding)))
+
+    # Lower segments, with w[0] on the CALDAC
+    at("zero", 0)
+    for unit in range(1, 8):
+        at(f"ulsb{unit}", 8 * unit)
+    for weight in (1, 2, 4):
+        at(f"llsb{weight}", weight)
+
+    # MSB cells across their own transitions, with every word but w[0] at 0
     for j in range(1, MSB_COUNT + 1):
-        lines += [f"code {64 * j - 1} 2 below{j}", f"code {64 * j} 2 msb{j}"]
-    lines[-1] = lines[-1].replace(" 2 ", " 3 ")
+        at(f"below{j}", 64 * j - 1, RESET_WORD if j == 1 else 0)
+        at(f"msb{j}", 64 * j, 0)
 
-    # CALDAC bits through w[1], each against word 0 just before it
+    # CALDAC bits at code 64, each against word 0
     for bit in range(len(CALDAC_WEIGHTS)):
-        lines += ["load 1 0", f"code 64 3 base{bit}", f"load 1 {1 << bit}", f"code 64 3 caldac{bit}"]
+        at(f"base{bit}", 64, 0)
+        at(f"caldac{bit}", 64, 1 << bit)
 
-    # Rounding cell, steered to IOUTP by the bench
-    # The bench's steering skips the logic's two cycles of latency, so an idle
-    # cycle keeps each switch out of the window before it.
-    lines += ["load 1 0", "code 64 3 round_base", "idle 1", "round 1", "code 64 3 round_on", "idle 1", "round 0"]
+    # Rounding cell, steered to IOUTP
+    at("round_base", 64, 0)
+    at("round_on", 64, 0, rounding=True)
 
-    # Lower segments at the trim codes either side
-    for side, code in (("down", trim - 1), ("up", trim + 1)):
-        if trim_sides and 0 <= code <= TRIM_TOP:
-            lines += [f"load 16 {code}", f"idle {TRIM_SETTLE}", f"code 0 2 trim_{side}_0", f"code 63 3 trim_{side}_63"]
-    return lines
+    # L at the trim codes either side
+    if trim_sides:
+        for side, code in (("down", trim - 1), ("up", trim + 1)):
+            if 0 <= code <= TRIM_TOP:
+                at(f"trim_{side}_0", 0, code_trim=code)
+                at(f"trim_{side}_63", 63, code_trim=code)
+
+    # L at every trim code
+    if trim_law:
+        for code in range(TRIM_TOP + 1):
+            at(f"law{code}_0", 0, code_trim=code)
+            at(f"law{code}_63", 63, code_trim=code)
+    return states
+
+
+AGREEMENT_CODES = (("agree0", 0), ("agree63", 63), ("agree64", 64))
 
 
 def agreement_codes():
-    """MSB cell 1 and L at the reset trim and words, which every run starts from.
+    """MSB cell 1 and L at the reset trim and words, which every clocked run starts from.
 
     Measured before any calibration, so every deck sees the same trim and
     words at that point.
     """
-    return ["code 0 2 agree0", "code 63 2 agree63", "code 64 3 agree64"]
+    return [f"code {code} 2 {label}" for label, code in AGREEMENT_CODES[:-1]] + ["code 64 3 agree64"]
 
 
-def agreement(waves, sequence):
+def clocked_points(waves, sequence):
+    """Mean I_P and I_N over every labelled code's window of a clocked run."""
+    return {label: output(waves, sequence, label) for label in sequence.codes}
+
+
+def agreement(points):
     """MSB cell 1 and L, as seen at IOUTP: (I64 - I0, I63 - I0)."""
-    zero = output(waves, sequence, "agree0")[0]
-    return (output(waves, sequence, "agree64")[0] - zero, output(waves, sequence, "agree63")[0] - zero)
+    zero = points["agree0"][0]
+    return (points["agree64"][0] - zero, points["agree63"][0] - zero)
 
 
-def half_steps(waves, sequence):
-    """Half of I_P - I_N over every labelled code's window."""
-    half = {}
-    for label in sequence.codes:
-        positive, negative = output(waves, sequence, label)
-        half[label] = (positive - negative) / 2
-    return half
+def half_steps(points, side="differential"):
+    """Half of I_P - I_N at every point, or I_P alone with side "positive"."""
+    if side == "positive":
+        return {label: values[0] for label, values in points.items()}
+    return {label: (values[0] - values[1]) / 2 for label, values in points.items()}
 
 
-def cells_from_dc(waves, sequence, trim, trim_law=None):
+def measured_trim_law(points):
+    """Trim law from L at every trim code, relative to the reset trim."""
+    half = half_steps(points)
+    lower = np.array([half[f"law{code}_63"] - half[f"law{code}_0"] for code in range(TRIM_TOP + 1)])
+    if np.any(np.diff(lower) <= 0):
+        raise BenchError("L does not rise with every trim code")
+    return TrimLaw.measured(lower / lower[RESET_TRIM])
+
+
+def cells_from_dc(points, trim, trim_law=None, side="differential"):
     """Cell currents from the DC bench, referred to a trim scale of 1.0.
 
     Each cell is half the step that it makes in I_P - I_N, because the DNL is
     taken on that difference and the total current moves with the outputs.
+    With side "positive" each cell is its step in I_P, as an integrator sees it.
     """
     trim_law = trim_law or TrimLaw.nominal()
     scale = trim_law.scale(trim)
-    half = half_steps(waves, sequence)
+    half = half_steps(points, side)
 
     zero = half["zero"]
     ulsb = np.diff([zero] + [half[f"ulsb{u}"] for u in range(1, 8)])
@@ -353,13 +549,13 @@ def cells_from_dc(waves, sequence, trim, trim_law=None):
                  caldac=caldac / scale, rounding=rounding / scale, trim_law=trim_law)
 
 
-def trim_steps(waves, sequence, cells, trim):
+def trim_steps(points, cells, trim):
     """How much L falls to the trim code below and rises to the one above.
 
     Each side is L at the stored trim times the ratio of the lower segments'
     63 I_u at that code to the same at the stored trim. None at a range end.
     """
-    half = half_steps(waves, sequence)
+    half = half_steps(points)
     lower = half["below1"] - half["zero"]
     reference = cells.reference(trim)
     steps = {}
@@ -372,6 +568,38 @@ def trim_steps(waves, sequence, cells, trim):
         if steps[side] <= 0:
             raise BenchError(f"L does not move {side} with the trim code: ratio {ratio:.6f}")
     return steps["down"], steps["up"]
+
+
+def comparison_loads(states, conversion):
+    """The DC states again, with IOUTP held at the comparison drain and IOUTN at VDD.
+
+    In calibration AP goes to an integrator and AN to VDD. Each state moves
+    the loads' far ends by what its own conversion currents dropped across
+    them, which leaves the outputs within microvolts of their targets.
+    """
+    moved = []
+    for label, levels in states:
+        if label.startswith("agree"):
+            continue
+        positive, negative = conversion[label][:2]
+        loads = (COMPARISON_DROP - LOAD_OHMS * positive, -LOAD_OHMS * negative)
+        moved.append((label, levels, None, loads))
+    return moved
+
+
+def comparator_model(runs, farads):
+    """The model's comparator, at the offset and noise that the comparator rows allow.
+
+    The offset is drawn once from the run's seed, so each sample has its own.
+    Both are turned into window currents through the integrator at the
+    corner, farads.
+    """
+    volts_per_ampere = WINDOW_CYCLES * PERIOD / farads
+    seed = int(setting("SIGNOFF_SEED"))
+    offset = COMPARATOR_OFFSET / 3 * np.random.default_rng(seed).standard_normal()
+    print(f"comparator model: offset {offset * 1e3:+.3f} mV (seed {seed}), noise {COMPARATOR_NOISE * 1e6:.0f} uV rms, "
+          f"{volts_per_ampere * 1e-6 * 1e3:.3f} mV per uA", flush=True)
+    return {"offset": offset / volts_per_ampere, "noise": COMPARATOR_NOISE / volts_per_ampere, "seed": seed}
 
 
 def check_agreement(first, second, what, limit=1e-3):

@@ -69,17 +69,37 @@ def settling(time, out, clock, registered):
     return final - initial, band, latch, exit_time - latch
 
 
+def feedthrough(time, out, latch):
+    """Peak-to-peak output over one held period before the step and 1 us after it.
+
+    Each window starts just before a latching edge and takes that edge's kick.
+    Returns the larger of the two.
+    """
+    windows = [(latch - PERIOD - 0.2e-9, latch - 0.2e-9)]
+    windows.append((latch + SETTLED_PERIODS * PERIOD - 0.2e-9, latch + (SETTLED_PERIODS + 1) * PERIOD - 0.2e-9))
+    swings = []
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"too few points between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+        swings.append(float(np.ptp(out[inside])))
+    return max(swings)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         registered = read_latch_code(folder / "sequence.log")
         time, out, clock = read_step_waves(folder / "step_waves.txt")
         step, band, latch, settle = settling(time, out, clock, registered)
+        kick = feedthrough(time, out, latch)
     except MeasureError as error:
         print(f"step: error: {error}", file=sys.stderr)
         sys.exit(1)
     print(f"step: {1e3 * step:.2f} mV, band {1e6 * band:.1f} uV, latched at {1e9 * latch:.3f} ns")
     print(f"settle_ns = {settle * 1e9:.3f}")
+    print(f"feedthrough_uv = {kick * 1e6:.1f}")
+    print(f"feedthrough_lsb = {kick / (2 * band):.3f}")
 
 
 if __name__ == "__main__":

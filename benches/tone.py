@@ -7,14 +7,20 @@ from kuscal_bench import (
     PERIOD,
     SETTLE,
     TRIM_SETTLE,
+    OperatingPoints,
     Runs,
     agreement,
     agreement_codes,
     cells_from_dc,
+    clocked_points,
     command,
     check_agreement,
+    comparator_model,
+    comparison_loads,
     describe_cells,
-    dc_sequence,
+    dc_states,
+    integrator_farads,
+    measured_trim_law,
 )
 from model.measure import coherent_tone_codes, sfdr_dbc
 from model.search import calibrate
@@ -24,20 +30,25 @@ SIGNAL_BIN = 13
 SAMPLES = 128
 LEAD_IN = 32
 START_TRIM = 16
-START_WORD = 32
 
 
 def main():
     runs = Runs()
 
-    # DC bench at the reset trim and words
-    dc_lines = dc_sequence(START_TRIM, START_WORD, trim_sides=False)
-    dc_log, dc_waves = runs.run("dc", dc_lines, CURRENTS[:2])
-    cells = cells_from_dc(dc_waves, dc_log, START_TRIM)
+    # DC bench at the reset trim and words, with the trim law
+    points = OperatingPoints(runs)
+    states = dc_states(START_TRIM, trim_sides=False, trim_law=True)
+    conversion = points.run("dc", states)
+    law = measured_trim_law(conversion)
+    cells = cells_from_dc(conversion, START_TRIM, law)
     describe_cells(cells, START_TRIM)
+    print("trim law: " + " ".join(f"{value:.4f}" for value in law.table), flush=True)
 
-    # Trim and words by the model's copy of the logic's search
-    stored = calibrate(cells)
+    # Trim and words by the model's copy of the chip's comparisons
+    compared_states = [state for state in states if not state[0].startswith("law")]
+    compared = cells_from_dc(points.run("compared", comparison_loads(compared_states, conversion)), START_TRIM, law,
+                             side="positive")
+    stored = calibrate(compared, **comparator_model(runs, integrator_farads(runs)))
     words = [int(word) for word in stored.words]
     print(f"model: trim {stored.trim}, words " + " ".join(map(str, words)), flush=True)
 
@@ -49,7 +60,7 @@ def main():
     lines += [f"idle {TRIM_SETTLE}"]
     lines += [f"code {code} 1 tone{index}" for index, code in enumerate(order)]
     tone_log, tone_waves = runs.run("tone", lines, CURRENTS)
-    check_agreement(agreement(dc_waves, dc_log), agreement(tone_waves, tone_log), ("DC", "tone"))
+    check_agreement(agreement(conversion), agreement(clocked_points(tone_waves, tone_log)), ("DC", "tone"))
 
     # Each period's mean of I_P - I_N
     samples = []

@@ -19,7 +19,7 @@ def clock_at(time):
     return VDD * (np.clip(phase / 100e-12, 0, 1) - np.clip((phase - 5e-9) / 100e-12, 0, 1))
 
 
-def write_run(folder, tau=0.5e-9, tail=0.0, tail_tau=100e-9, periods=106, log=True):
+def write_run(folder, tau=0.5e-9, tail=0.0, tail_tau=100e-9, periods=106, log=True, kicks=(3e-3, 3e-3)):
     """A step at the latching edge with an exponential edge and an optional slow tail.
 
     Every period carries the same clock kick, which the measurement must cancel.
@@ -27,7 +27,8 @@ def write_run(folder, tau=0.5e-9, tail=0.0, tail_tau=100e-9, periods=106, log=Tr
     time = np.arange(0, LATCH + periods * PERIOD, STEP)
     after = np.clip(time - LATCH, 0, None)
     out = np.where(time >= LATCH, SWING * (1 - np.exp(-after / tau)) + tail * BAND * np.exp(-after / tail_tau), 0)
-    out += 3e-3 * np.exp(-((np.mod(time - 5.05e-9, PERIOD) - 0.5e-9) / 0.1e-9) ** 2)
+    kick = np.where(time < LATCH - 0.2e-9, kicks[0], kicks[1])
+    out += kick * np.exp(-((np.mod(time - 5.05e-9, PERIOD) - 0.5e-9) / 0.1e-9) ** 2)
     np.savetxt(folder / "step_waves.txt", np.column_stack([time, out, time, clock_at(time)]))
     if log:
         lines = ["start 0.066 reset 2", "start 20.062 code 0 4 low", "code low 0 30.062 4",
@@ -49,6 +50,22 @@ def test_exponential_step(tmp_path, monkeypatch, capsys):
     write_run(tmp_path)
     figures = run(tmp_path, monkeypatch, capsys)
     assert figures["settle_ns"] == pytest.approx(0.5 * np.log(2046), abs=0.02)
+
+
+def test_feedthrough(tmp_path, monkeypatch, capsys):
+    print("step: a 3 mV kick every period is 3 mV peak to peak, 15.3 LSB of a 0.2 V step")
+    write_run(tmp_path)
+    figures = run(tmp_path, monkeypatch, capsys)
+    assert figures["feedthrough_uv"] == pytest.approx(3000, rel=0.01)
+    assert figures["feedthrough_lsb"] == pytest.approx(3e-3 / (2 * BAND), rel=0.01)
+
+
+def test_feedthrough_takes_the_larger_period(tmp_path, monkeypatch, capsys):
+    print("step: kicks of 1 and 4 mV before and after the step, in both orders")
+    for kicks in ((1e-3, 4e-3), (4e-3, 1e-3)):
+        write_run(tmp_path, kicks=kicks)
+        figures = run(tmp_path, monkeypatch, capsys)
+        assert figures["feedthrough_uv"] == pytest.approx(4000, rel=0.01)
 
 
 def test_latching_edge(tmp_path):

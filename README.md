@@ -237,7 +237,8 @@ Every search runs twice with the integrators swapped and stores floor((a + b + 1
 comparator offset and the order of the windows cancel. The trim search compares the mean
 of the 15 MSB cells, one per cycle, with L, and takes 530 cycles. Each word search compares
 MSB cell j and the CALDAC at the trial word with L and the CALDAC at w[j-1], and takes 444
-cycles. A full calibration takes 7,190 cycles (71.9 us).
+cycles. Command 3 holds the stored trim for 16 cycles before the first word search, as
+after every trial trim, and a full calibration takes 7,206 cycles (72.06 us).
 
 ## Model bench
 

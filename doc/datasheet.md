@@ -58,8 +58,11 @@ below VDD.
 | EN | in | CMOS | turns on the comparator's preamp bias |
 | T0 to T4 | in | CMOS | trim code of the LSB bias, 16 at the centre |
 
-Every digital input of the macro goes through a latch of its own, so all of them take
-effect at the same falling edge of CLK.
+Every digital input of the macro but T0 to T4 goes through a latch of its own, so all of
+them take effect at the same falling edge of CLK. T0 to T4 reach the bias directly and
+take effect as soon as the logic's trim output changes, after a rising edge. Only the
+searches and the load port change the trim, and VBL then needs 16 cycles to settle in
+either case.
 
 ## Ports of the control logic
 
@@ -127,7 +130,7 @@ starts again.
 | 0 | any | none, but cal_clip is cleared | 0 |
 | 1 | any | trim search, stores the trim at address 16 | 530 |
 | 2 | 1 to 15 | word search for MSB code cmd_code, stores w[cmd_code] (cmd_code 0 acts as cmd 0) | 444 |
-| 3 | any | trim search, then word searches for codes 1 to 15 in order | 7,190 |
+| 3 | any | trim search, then word searches for codes 1 to 15 in order | 7,206 |
 
 cal_clip is cleared when a command is taken. It is set when any search of that command
 ends at 0 or at full scale (31 for the trim, 63 for a word) in either orientation, and it
@@ -149,14 +152,16 @@ Each trial trim is held 16 cycles before its comparison so that VBL settles, whi
 2 x 5 x (16 + 37) = 530 cycles. The word search for code j compares MSB cell j with the
 CALDAC at the trial word against L with the CALDAC at w[j-1], in 2 x 6 x 37 = 444 cycles.
 Because each word refers to the one below it, the words must be searched in code order
-after the trim.
+after the trim. Command 3 holds the stored trim for 16 more cycles before the first word
+search, so that VBL settles from the last trial, which gives 530 + 16 + 15 x 444 = 7,206
+cycles.
 
 To calibrate:
 
 1. Supply VDD, IREF and the clock, and reset the logic with rst_n. The benches start
    a calibration no sooner than 20 cycles after reset, from a settled bias.
 2. Set cmd to 3 and hold cmd_start high for one cycle.
-3. Wait until busy falls, 7,190 cycles (71.9 us at 100 MHz) later. Do not use the output
+3. Wait until busy falls, 7,206 cycles (72.06 us at 100 MHz) later. Do not use the output
    in the meantime.
 4. Read cal_clip. If it is set, the stored trim or a word sits at a range end.
 5. If you need the values, read addresses 1 to 16 through the read port.

@@ -17,7 +17,7 @@ proc figure {name value {format %.4f}} {
 }
 
 # Load the routed layout and its parasitics
-puts "loading $::env(KUSCAL_CORNER)"
+puts "loading [file tail $::env(KUSCAL_LIBERTY)]"
 read_liberty $::env(KUSCAL_LIBERTY)
 read_db $::env(KUSCAL_ODB)
 read_parasitics $spef
@@ -47,11 +47,25 @@ if {$mode eq "timing"} {
     figure setup_ns [worst_slack -max]
     figure hold_ns [worst_slack -min]
 } elseif {$mode eq "power"} {
-    # Set activity
-    # Code bits toggle on half the cycles, as for random conversion data, and
-    # every other input on a tenth.
-    set_power_activity -input -activity 0.1 -duty 0.5
-    set_power_activity -input_ports [get_ports {code[*]}] -activity 0.5 -duty 0.5
+    # Annotate every pin from the simulated window
+    # A warning here is taken as an error, because it can mean that the clock
+    # in the dump is off the SDC period and every activity is scaled with it.
+    with_output_to_variable reading { read_vcd -scope $::env(KUSCAL_SCOPE) $::env(KUSCAL_VCD) }
+    puts $reading
+    if {[regexp -nocase {warning} $reading]} {
+        error "read_vcd warned on $::env(KUSCAL_VCD)"
+    }
+    with_output_to_variable annotation { report_activity_annotation }
+    puts $annotation
+    if {![regexp -line {^unannotated\s+(\d+)\s*$} $annotation -> unannotated]} {
+        error "no count of unannotated pins in the activity report"
+    }
+    if {![regexp -line {^vcd\s+(\d+)\s*$} $annotation -> annotated]} {
+        set annotated 0
+    }
+    if {$annotated == 0 || $unannotated != 0} {
+        error "$unannotated of [expr {$annotated + $unannotated}] pins have no activity from $::env(KUSCAL_VCD)"
+    }
 
     # Report power
     with_output_to_variable report { report_power -digits 6 }

@@ -14,7 +14,7 @@ from kuscal_bench import (
     agreement,
     agreement_codes,
     cells_from_dc,
-    clocked_points,
+    clocked_agreement,
     command,
     check_agreement,
     comparison_loads,
@@ -88,7 +88,7 @@ def main():
     if sequence.trim is None or 1 not in sequence.words:
         raise BenchError("the calibration run did not read back the trim and w[1]")
     trim, w1 = sequence.trim, sequence.words[1]
-    cal_agreement = agreement(clocked_points(waves, sequence))
+    cal_agreement = agreement(clocked_agreement(waves, sequence))
     drop = integrator_drop(waves, sequence)
     print(f"transistors: trim {trim}, w[1] {w1}, cal_clip {sequence.clip}", flush=True)
 

@@ -40,6 +40,7 @@ LOAD_OHMS = 50
 # Comparator at the limits of its own rows: offset at 3 sigma, noise rms
 COMPARATOR_OFFSET = 2e-3
 COMPARATOR_NOISE = 200e-6
+NOMINAL_SEED = 1
 WINDOW_CYCLES = 15
 
 # Tolerances of every run; with reltol 3e-3 the held-code currents moved by up
@@ -488,9 +489,9 @@ def agreement_codes():
     return [f"code {code} 2 {label}" for label, code in AGREEMENT_CODES[:-1]] + ["code 64 3 agree64"]
 
 
-def clocked_points(waves, sequence):
-    """Mean I_P and I_N over every labelled code's window of a clocked run."""
-    return {label: output(waves, sequence, label) for label in sequence.codes}
+def clocked_agreement(waves, sequence):
+    """Mean I_P and I_N over the agreement codes' windows of a clocked run."""
+    return {label: output(waves, sequence, label) for label, _ in AGREEMENT_CODES}
 
 
 def agreement(points):
@@ -590,12 +591,12 @@ def comparison_loads(states, conversion):
 def comparator_model(runs, farads):
     """The model's comparator, at the offset and noise that the comparator rows allow.
 
-    The offset is drawn once from the run's seed, so each sample has its own.
-    Both are turned into window currents through the integrator at the
-    corner, farads.
+    The offset is drawn once from the run's mismatch seed, so each sample has
+    its own, and from NOMINAL_SEED in a run without mismatch. Both are turned
+    into window currents through the integrator at the corner, farads.
     """
     volts_per_ampere = WINDOW_CYCLES * PERIOD / farads
-    seed = int(setting("SIGNOFF_SEED"))
+    seed = int(os.environ.get("SIGNOFF_SEED") or NOMINAL_SEED)
     offset = COMPARATOR_OFFSET / 3 * np.random.default_rng(seed).standard_normal()
     print(f"comparator model: offset {offset * 1e3:+.3f} mV (seed {seed}), noise {COMPARATOR_NOISE * 1e6:.0f} uV rms, "
           f"{volts_per_ampere * 1e-6 * 1e3:.3f} mV per uA", flush=True)

@@ -12,7 +12,7 @@ from kuscal_bench import (
     agreement,
     agreement_codes,
     cells_from_dc,
-    clocked_points,
+    clocked_agreement,
     command,
     check_agreement,
     comparator_model,
@@ -60,7 +60,7 @@ def main():
     lines += [f"idle {TRIM_SETTLE}"]
     lines += [f"code {code} 1 tone{index}" for index, code in enumerate(order)]
     tone_log, tone_waves = runs.run("tone", lines, CURRENTS)
-    check_agreement(agreement(conversion), agreement(clocked_points(tone_waves, tone_log)), ("DC", "tone"))
+    check_agreement(agreement(conversion), agreement(clocked_agreement(tone_waves, tone_log)), ("DC", "tone"))
 
     # Each period's mean of I_P - I_N
     samples = []

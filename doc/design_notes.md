@@ -365,3 +365,36 @@ and 0.821 ns against 0.848 and 0.825 ns. The top-level wire load that stood in f
 layout is gone. In the CI run of commit ad09a85 the six calibration decks (1,032 cycles
 now that a comparison takes 37) took 2,707 to 2,983 s, against 2,542 s at most for 1,010
 cycles with the schematic array in the run of b9e057b, and the whole CI run took 5,446 s.
+
+## Clocked DC decks replaced by operating points
+
+The dnl and tone benches took every cell current from a clocked DC deck of 255 cycles,
+600 to 740 s of one core each and nine of them in a CI run. The same netlist now gives
+the currents as operating points. benches/kuscal_bench.py reads benches/harness.spice,
+drops the d_cosim instance and its two bridges, and drives the same 44 resistors into
+the latch inputs from static sources. CLK is low at an operating point, so every latch is
+open and follows its input, and no MOS instance is added or moved, so the seed draws the
+same die. Each state is set by `alter` within one ngspice process.
+
+Run once at tt, sample 1, trim 14, on the extracted core and the first release's cells,
+the clocked deck of commit ad980ec and the operating points of the new dnl bench gave
+these differences (operating point less clocked). The clocked deck took 501 s and the 62
+operating points 68 s.
+
+| cells | largest difference | note |
+|---|---|---|
+| MSB, 15 cells of 125 uA | 0.020 uA (0.010 LSB) | every cell lower by 0.011 to 0.020 uA |
+| ULSB, 7 cells | 0.005 uA | |
+| LLSB, 3 cells | 0.015 uA | |
+| CALDAC, 6 bits | 0.019 uA | bit 0 of 0.43 uA, the others within 0.002 uA |
+| rounding cell | 0.001 uA | |
+
+The agreement check between the clocked calibration run and the operating points,
+which both measure MSB cell 1 and L at the reset trim and words, read 0.002 % and
+0.033 % in that run. model_gap fell from 0.011 to 0.015 LSB to 0.004 LSB.
+
+Two faults were met on the way. ngspice writes its gmin-stepping notes to standard error
+in the middle of a printed line, so the currents are written by `print ... >> points.txt`
+and never read from the log. Every point spent about 40 % of its time in a direct Newton
+attempt from zero that always failed, so the decks set `option noopiter` and go straight
+to gmin stepping, which gave the same currents to 12 digits.

@@ -60,16 +60,16 @@ XLSTB STB CKB STBQ STBQB VDD VSS kuscal_latch
 XLEN EN CKB ENQ ENQB VDD VSS kuscal_latch
 
 * bias
-XBIAS IREF T0 T1 T2 T3 T4 VBM VBL VDD VSS kuscal_bias
+XBIAS IREF T0 T1 T2 T3 T4 VBM VBL VBC VDD VSS kuscal_bias
 
 * current-source array
-XARRAY AP AN VBM VBL VSS
+XARRAY AP AN VBM VBL VBC VSS
 + GP0 GP1 GP2 GP3 GP4 GP5 GP6 GP7 GP8 GP9 GP10 GP11 GP12 GP13 GP14 GP15 GP16 GP17 GP18 GP19 GP20 GP21 GP22 GP23 GP24 GP25
 + GN0 GN1 GN2 GN3 GN4 GN5 GN6 GN7 GN8 GN9 GN10 GN11 GN12 GN13 GN14 GN15 GN16 GN17 GN18 GN19 GN20 GN21 GN22 GN23 GN24 GN25
 + kuscal_array
 
 * CALDAC
-XCALDAC AP AN VBL VSS
+XCALDAC AP AN VBL VBC VSS
 + KP0 KP1 KP2 KP3 KP4 KP5 KP6
 + KN0 KN1 KN2 KN3 KN4 KN5 KN6
 + kuscal_caldac

@@ -1,5 +1,6 @@
 """Extracted core for simulation"""
 
+import math
 import re
 import sys
 from collections import defaultdict
@@ -63,6 +64,26 @@ def read_extraction(text, cell):
     return ports, devices, capacitors
 
 
+def bulk_distance(devices):
+    """Channel steps from each net to the nearest bulk net, through drains and sources."""
+    neighbours = defaultdict(set)
+    for device in devices:
+        drain, _, source, _ = device["nets"]
+        neighbours[drain].add(source)
+        neighbours[source].add(drain)
+    distance = {device["nets"][3]: 0 for device in devices}
+    frontier = list(distance)
+    while frontier:
+        following = []
+        for net in frontier:
+            for other in neighbours[net]:
+                if other not in distance:
+                    distance[other] = distance[net] + 1
+                    following.append(other)
+        frontier = following
+    return distance
+
+
 def merge_devices(devices):
     """Drop shorted dummies and join parallel fingers into one device of nf fingers."""
     groups = defaultdict(list)
@@ -75,6 +96,9 @@ def merge_devices(devices):
         key = (device["model"], tuple(sorted((drain, source))), gate, bulk, device["l"], device["w"])
         groups[key].append(device)
 
+    # Put each source on the side nearer the bulk, so a cascode reads as in the schematic
+    distance = bulk_distance([finger for fingers in groups.values() for finger in fingers])
+
     merged = []
     for (model, pair, gate, bulk, length, width), fingers in groups.items():
 
@@ -86,7 +110,8 @@ def merge_devices(devices):
             area[drain][1] += finger.get("pd", 0.0)
             area[source][0] += finger.get("as", 0.0)
             area[source][1] += finger.get("ps", 0.0)
-        drain, source = (pair[1], pair[0]) if pair[0] == bulk else pair
+        near, far = (distance.get(net, math.inf) for net in pair)
+        drain, source = (pair[1], pair[0]) if near < far else pair
         merged.append({"nets": [drain, gate, source, bulk], "model": model, "l": length,
                        "w": width * len(fingers), "nf": len(fingers),
                        "ad": area[drain][0], "pd": area[drain][1], "as": area[source][0], "ps": area[source][1]})

@@ -117,9 +117,9 @@ class Blocks:
             body += [
                 f"IREF{copy} vdda iref{copy} 50u",
                 f"RIREF{copy} vdda iref{copy} 10Meg",
-                f"XBIAS{copy} iref{copy} t0 t1 t2 t3 t4 vbm{copy} vbl{copy} vdda 0 kuscal_bias",
-                f"XARRAY{copy} ap{copy} drain vbm{copy} vbl{copy} 0 {gates} kuscal_array",
-                f"XCALDAC{copy} kap{copy} drain vbl{copy} 0 {caldac_gates} kuscal_caldac",
+                f"XBIAS{copy} iref{copy} t0 t1 t2 t3 t4 vbm{copy} vbl{copy} vbc{copy} vdda 0 kuscal_bias",
+                f"XARRAY{copy} ap{copy} drain vbm{copy} vbl{copy} vbc{copy} 0 {gates} kuscal_array",
+                f"XCALDAC{copy} kap{copy} drain vbl{copy} vbc{copy} 0 {caldac_gates} kuscal_caldac",
                 f"VAP{copy} drain ap{copy} 0",
                 f"VKAP{copy} drain kap{copy} 0",
             ]
@@ -271,10 +271,10 @@ class Blocks:
             *gates,
             *[f"VT{bit} t{bit} 0 {vdd * level:.4f}" for bit, level in enumerate(bits(RESET_TRIM, 5))],
             "VCAL cal 0 0",
-            "XBIAS iref t0 t1 t2 t3 t4 vbm vbl vdda 0 kuscal_bias",
-            "XARRAY ap an vbm vbl 0 " + " ".join(f"g{k}" for k in range(ARRAY_CELLS)) + " "
+            "XBIAS iref t0 t1 t2 t3 t4 vbm vbl vbc vdda 0 kuscal_bias",
+            "XARRAY ap an vbm vbl vbc 0 " + " ".join(f"g{k}" for k in range(ARRAY_CELLS)) + " "
             + " ".join(f"gb{k}" for k in range(ARRAY_CELLS)) + " kuscal_array",
-            "XCALDAC ap an vbl 0 " + " ".join(f"k{k}" for k in range(CALDAC_CELLS)) + " "
+            "XCALDAC ap an vbl vbc 0 " + " ".join(f"k{k}" for k in range(CALDAC_CELLS)) + " "
             + " ".join(f"kb{k}" for k in range(CALDAC_CELLS)) + " kuscal_caldac",
             "XROUTE ap an ioutp ioutn calbus cal vdda 0 kuscal_route",
             # The comparator's idle switch holds CALBUS at VDD in conversion; a

@@ -88,8 +88,8 @@ def main():
 
     print(f"hold: LSB of I_P - I_N is {lsb * 1e6:.4f} uA")
     for start, end, error in transitions:
-        print(f"hold: {start} to {end}, cycle {SECOND_CYCLE} against cycle {SETTLED_CYCLE}: {error:+.4f} LSB")
-    print(f"hold_error_lsb = {max(abs(error) for _, _, error in transitions):.4f}")
+        print(f"hold: {start} to {end}, cycle {SECOND_CYCLE} against cycle {SETTLED_CYCLE}: {error:+.6f} LSB")
+    print(f"hold_error_lsb = {max(abs(error) for _, _, error in transitions):.6f}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,10 @@ case, its severity, the fix that the design now carries and the test or run that
 it. Rows R14 and R15 come from the model of the searches, which was written after the
 review, R16 from the first transistor runs of the whole DAC, and R17 to R28 from a
 review of those runs. R29 comes from a second reading of the plan, and R30 and R31 from
-writing the datasheet, and R32 from the logic's first run through the stock flow.
+writing the datasheet, and R32 from the logic's first run through the stock flow. R33 to
+R46 come from the review of the first release, which read the netlists, benches, logic
+and datasheet again and ran the bias, array, CALDAC and route at five supply and
+temperature points.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +275,107 @@ writing the datasheet, and R32 from the logic's first run through the stock flow
        more cycle (37 cycles a comparison).
      - the flow_setup row (slow and fast Liberty, 5 % derate); the logic bench's cycle
        checks of every comparison; the dnl bench's search cycle counts (530 and 444)
+   * - R33
+     - Stored words held only at the supply and temperature of their calibration. Every
+       source's drain sat one switch V_GS below VDD and the MSB sources are short, so on
+       the nominal die the MSB transitions moved by up to 1.45 LSB between the ends of
+       1.62 to 1.98 V and -40 to 85 C.
+     - serious
+     - Every cell of the array and the CALDAC is cascoded on VBC, referred to VSS, and the
+       MSB and LSB diodes carry the same cascodes. The datasheet states the conditions
+       within which stored words hold.
+     - the drift bench's row dnl_drift (both samples at three corners)
+   * - R34
+     - The two 65 pF integrators are 64,800 um^2 of MIM, 12 times the drawn core, while the
+       calibration saves about 6,700 um^2 of MSB gate, and the datasheet gave no area.
+     - serious
+     - The datasheet has an area table of every block and states the saving as MSB gate
+       area alone. The smaller integrators are not built yet.
+     - not yet covered: the integrators are the next work (signoff/pending)
+   * - R35
+     - The stepped DNL used words 2 to 15 that the model found with an ideal comparator on
+       the cells at the conversion drain, which flatters the chip by 0.05 to 0.1 LSB.
+     - serious
+     - The dnl, tone and drift benches search on the cells as the comparator sees them
+       (IOUTP held 0.17 V below VDD and IOUTN at VDD, from operating points), with a
+       comparator offset drawn from the run's seed at 2 mV at 3 sigma and 200 uV rms of
+       noise, the limits of the comparator rows.
+     - the dnl rows; the drift bench
+   * - R36
+     - Command 3 went from the trim search straight into the first word comparison while
+       TRIM moved to the stored code, and the dnl bench ran commands 1 and 2 apart.
+     - serious
+     - The sequencer holds the stored trim for 16 cycles before word 1 (command 3 takes
+       7,206 cycles). The dnl bench issues command 3 and reads the trim and w[1] back a
+       fixed 992 cycles later.
+     - logic bench case "stored trim held before word 1"; the trim_error and w1_error rows
+   * - R37
+     - IREF's tolerance was nowhere stated, and the macro alone spans several percent of
+       full scale over the corners.
+     - minor
+     - The datasheet states the IREF accuracy that the full-scale limit leaves.
+     - the fs_current row at three corners and the corner crossings' dc figures
+   * - R38
+     - Power-up was never simulated.
+     - minor
+     - The datasheet states the wait after VDD and IREF are valid, from the review's ramp.
+     - none needed
+   * - R39
+     - T0 to T4 reach the bias without a latch, against the datasheet; logic power used an
+       invented activity; the clock feedthrough was not printed; the step and hold benches
+       run on reset words; the tone bench searched with the nominal trim law.
+     - minor
+     - The datasheet says that T0 to T4 are not latched. Logic power comes from simulated
+       activity of a tone and of command 3. The step bench prints the feedthrough. The
+       tone and drift benches search with the trim law their own operating points
+       measure. The step and hold benches still run on reset words.
+     - the flow bench's logic_power_tone_mw and logic_power_cal_mw; the step bench's
+       feedthrough_uv; the tone bench
+   * - R40
+     - CI took 91 to 107 of its 120 minutes, and the clocked DC decks (255 cycles, 600 to
+       740 s each) did work that operating points do in seconds.
+     - serious
+     - The DC benches are operating points of the same netlist with the logic replaced by
+       static sources, and the CALDAC fault aims at the caldac bench's carry row.
+     - CI's time in the README
+   * - R41
+     - A fixed current into CALBUS has no headroom while CALBUS idles at VDD, and the
+       residual of a word window spans about 40 uA.
+     - serious
+     - Belongs to the smaller integrators, not built yet.
+     - not yet covered
+   * - R42
+     - Operating points of the transient harness see code 0, word 0 and trim 0 only,
+       because d_cosim holds its outputs at zero until the first step.
+     - serious
+     - The operating-point decks replace only the logic and its bridges with static
+       sources into the same 44 resistors and change state by alter in one process.
+       Their agreement codes sit at the reset trim and words.
+     - the agreement check of the dnl, tone and drift benches
+   * - R43
+     - A cascode on the MSB cells alone leaves L following VDD, because the lower cells'
+       drains also sit one switch V_GS below VDD.
+     - serious
+     - Every current cell is cascoded, and both diodes are fed from one cascoded PMOS
+       bank, so their feeds keep their ratio over temperature.
+     - the dnl_drift row; the schematic operating points in doc/design_notes.md
+   * - R44
+     - A drift bench that moves supply or temperature alone reads less than the user sees,
+       and an agreement check across conditions fails a die that drifts inside budget.
+     - serious
+     - dnl_drift is the largest change of a transition between the corner's own condition
+       and each of the four ends of the range; the agreement check runs only between
+       decks at the corner's own condition.
+     - the dnl_drift row
+   * - R45
+     - A fixed current taken from the bias's PMOS mirror kicks VBM at every window end.
+     - serious
+     - Belongs to the smaller integrators, not built yet.
+     - not yet covered
+   * - R46
+     - The model's 41 MHz figure is optimistic at ss_cold and ff_hot against a transistor
+       tone at bin 53 on the nominal die, and the third harmonic at 10.16 MHz is not
+       traced.
+     - minor
+     - None yet. The sfdr_41mhz row is a stretch row and gates nothing.
+     - not yet covered

@@ -26,10 +26,10 @@ of "A 1.5V 14b 100MS/s Self-Calibrated DAC" (Y. Cong, R. L. Geiger, ISSCC, paper
 
 | block | file | contents |
 |---|---|---|
-| kuscal_array | spice/kuscal_array.spice, layout/kuscal_array.tcl | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an NMOS switch pair to AP and AN; the drawn core |
+| kuscal_array | spice/kuscal_array.spice, layout/kuscal_array.tcl | 15 MSB cells of 64 I_u on VBM, 7 ULSB cells of 8 I_u, LLSB cells of 1, 2 and 4 I_u and one dummy unit on VBL, each with an LVT cascode on VBC and an NMOS switch pair to AP and AN (LVT for the MSB cells); the drawn core |
 | kuscal_latch | spice/kuscal_latch.spice | latch open while its clock pin is high, cross-coupled keeper and skewed switch drivers |
-| kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u of 2 x 8 um unit fingers (in series below I_u) and the I_u/16 rounding cell, on VBL |
-| kuscal_bias | spice/kuscal_bias.spice | reference diode on IREF, a 250 uA MSB diode fed five times IREF through 4 um mirrors and decoupled, LVT PMOS feed of the LSB diode with five steered trim legs |
+| kuscal_caldac | spice/kuscal_caldac.spice | six binary cells from I_u/4 to 8 I_u of 2 x 8 um unit fingers (in series below I_u) and the I_u/16 rounding cell, on VBL, cascoded on VBC like the array |
+| kuscal_bias | spice/kuscal_bias.spice | reference diode on IREF, one sink into a cascoded LVT PMOS bank that feeds the 250 uA MSB diode (VBM, decoupled) and the LSB diode (VBL) with its fixed leg and five steered trim legs; both diodes cascoded like their cells; VBC from a diode near its zero-temperature-coefficient point |
 | kuscal_route | spice/kuscal_route.spice | PMOS output switches, and the calibration path from AP to CALBUS and from AN to VDD, switched make-before-break |
 | kuscal_cmp | spice/kuscal_cmp.spice | two 65 pF MIM integrators, their switches, a preamp with its own bias that EN switches, StrongARM latch and SR latch |
 | kuscal | spice/kuscal.spice | the top, which wires the blocks and the clock buffer |
@@ -41,9 +41,11 @@ The current-source array is drawn by layout/kuscal_array.tcl, a Magic script tha
 `make build` runs into build/layout/kuscal_array.gds. The 64 I_u of the lower segments
 (2 x 8 um unit fingers) sit in 16 rows in the centre. Each MSB source is split into two
 halves of two 8 um fingers, placed point-symmetrically above and below them, so every
-MSB cell has its centroid at the centre of the core. A ring of dummy devices surrounds
-the array, the 26 switch pairs sit in rows along the top and bottom edges beside the AP
-and AN buses, and VBM and VBL run up the two centre columns.
+MSB cell has its centroid at the centre of the core. Each MSB half's cascode sits in a
+row of its own directly on the inner side of its source half, and each lower cell's
+cascode is in series with its unit finger on the same diffusion. A ring of dummy
+devices surrounds the array, the 26 switch pairs sit in rows along the top and bottom
+edges beside the AP and AN buses, and VBM, VBC and VBL run up the three centre columns.
 
 Every bench of signoff/kuscal.toml simulates the drawn core as Magic extracts it, with
 its parallel fingers joined into one device each and its shorted dummies dropped
@@ -57,11 +59,11 @@ simulated from their schematics with estimated wire loads.
 ![Core layout](doc/kuscal_array_layout.png)
 
 signoff/core.toml holds the array alone: zero DRC errors in the kit's KLayout deck and
-in Magic's full rules, an LVS match of its 78 devices and 57 ports, and the row
+in Magic's full rules, an LVS match of its 104 devices and 58 ports, and the row
 core_rout on the DC output resistance of one MSB cell through its switch, with its drain
-moved from VDD - 0.19 V to VDD - 0.05 V (1.3 Mohm or more). The core is 56.4 x 96.8 um
-(5,498 um^2) with 698 fF of extracted wiring capacitance (`signoff run
-signoff/core.toml`). The picture is made by `make doc/kuscal_array_layout.png` from
+moved from VDD - 0.19 V to VDD - 0.05 V (1.3 Mohm or more). The core is 57.6 x 109.2 um
+(6,333 um^2 in the sign-off's area figure, which counts the implant just outside the
+ring) with 1,307 fF of extracted wiring capacitance (`signoff run signoff/core.toml`). The picture is made by `make doc/kuscal_array_layout.png` from
 layout/render_png.py.
 
 ## Results

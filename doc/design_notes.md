@@ -398,3 +398,66 @@ in the middle of a printed line, so the currents are written by `print ... >> po
 and never read from the log. Every point spent about 40 % of its time in a direct Newton
 attempt from zero that always failed, so the decks set `option noopiter` and go straight
 to gmin stepping, which gave the same currents to 12 digits.
+
+## Words that held only where they were stored
+
+With words stored at one supply and temperature, every MSB transition of the first
+release moved by up to 1.45 LSB at the other ends of 1.62 to 1.98 V and -40 to 85 C
+(operating points of the nominal die, trim 16, every word 32). Every source's drain sat
+one switch V_GS below VDD, and the MSB sources (L = 1 um) have far more gds/Id than the
+lower segments' (L = 8 um). A cascode on VBC now holds the drain of every cell of the
+array and the CALDAC, and the MSB and LSB diodes carry the same cascodes, so each sits at
+its cells' drain voltage. The alternative, switch drivers whose high level does not follow
+VDD, needs a regulated rail for 39 latches, which is a feedback loop with its own
+stability case, while a cascode is open loop and costs 0.5 um of length a cell.
+
+Cascodes alone left about 0.4 LSB over temperature, because the two diodes were fed
+through different mirrors whose drain voltages moved apart. Both feeds now come from one
+LVT PMOS bank of 4 um length, each leg cascoded from VBP, and one IREF sink feeds the bank,
+so an error of the sink cancels between the feeds. The worst change of any transition
+on the nominal die is now 0.019 LSB at tt, 0.023 LSB at ss and 0.028 LSB at ff
+(schematic operating points of the whole top, run outside CI). The drift bench holds the
+row dnl_drift on seeded dies with the model's own words.
+
+Five sizing failures were met on the way, each on schematic operating points.
+
+| failure | cause | fix |
+|---|---|---|
+| MSB diode cascode 0.07 V beyond Vdsat at 85 C | the first VBC diode (W 1, L 4) sat far from its zero-temperature-coefficient point, so VBC rose 0.1 V from -40 to 85 C | LVT cascodes and a VBC diode of W 0.84, L 2.2, which holds VBC at 1.04 to 1.11 V and every source's drain at 0.33 to 0.43 V |
+| 16-unit trim leg's cascode 0.07 V inside triode at ss, -40 C | the standard 0.42 um PMOS steering switches barely turned on | LVT steering switches of graded width at L = 0.35 um, the shortest LVT PMOS the kit's models bin |
+| an LVT switch out of saturation at 1 I_u and below, ff, 85 C | the low threshold leaves too little V_GS at small currents with the drain at VDD - 0.45 V | only the MSB switches are LVT; the lower cells and the CALDAC keep standard switches |
+| trim code 16 at -1.05, -0.61 and -1.41 LSB at tt, ss and ff | the shared bank moved the ratio of the two feeds | MSB diode source narrowed to W = 63.4 um, and the sink to W = 31.7 um to centre full scale again |
+| VBP near 0 V | the first VBP diode (LVT, W 0.42, L 8) could not carry 12.5 uA | W = 1, L = 1, which puts every bank leg's drain 0.43 to 0.60 V below VDD |
+
+The headroom at ss, 1.62 V and -40 C with the outputs at VDD - 0.45 V is 0.21 V beyond
+Vdsat for the MSB source, 0.26 V for its cascode and 0.34 V for its switch. The
+rounding cell's switch has the least saturation margin, 0.05 V at ff, 1.62 V and 85 C.
+
+## Cascoded core
+
+The core was redrawn with each MSB half's LVT cascode in a row of its own directly above
+its source half, and every lower cell's cascode in series with its unit finger on the
+same diffusion. Magic's and netgen's LVS merges parallel devices but not series ones, so
+every node between a source and its cascode is contacted and joined per cell. Four
+faults were met.
+
+| failure | cause | fix |
+|---|---|---|
+| 30 metal1 width errors and 30 open cascode sources in the top half | the jumper procedure's arguments were reordered and the top-half call kept the old order | the call was corrected |
+| 40 licon.8a and 450 licon.9 and psdm.5a errors | a tie contact left 0.05 um of poly above it, and a substrate tap 0.15 um from a gate bar put its implant too near the bar's contacts | the contact moved 0.08 um into its tab, and the tap gap is 0.2 um |
+| a build that seemed to pass on an old layout | a Tcl error in the script leaves Magic exiting with status 0 and the previous GDS in place | the drawing runs inside `catch` and exits 1 on any error |
+| about half the cascodes reversed in the benches' netlist | layout/reduce_extracted.py oriented drain and source by sorting Magic's internal net names | the source is now the terminal nearer the bulk, counted through transistor channels |
+
+The core is 57.6 x 109.2 um (6,291 um^2 drawn, against 56.4 x 96.8 um before) with
+1,307 fF of extracted wiring capacitance, and signoff/core.toml passes on it.
+
+## Logic power from simulated activity
+
+The flow bench reported logic power under an invented activity, every input toggling on
+a tenth of the cycles. It now simulates the routed netlist in Icarus with the kit's
+functional cell models, once converting the 10.16 MHz tone of the tone bench and once
+through the whole of command 3, and OpenSTA reads each VCD before it reports power. Two
+faults were met. The testbench used a variable in a task before declaring it, which
+stopped the compile, and the tone's first code change fell into the VCD's initial values,
+so every code bit showed 511 transitions in 512 cycles until one more sample was applied
+on the closing edge.

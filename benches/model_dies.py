@@ -6,7 +6,9 @@ import time
 import numpy as np
 
 from kuscal_bench import (
+    COMPARISON_DROP,
     IDLE_COMPARATOR,
+    LOAD_OHMS,
     PERIOD,
     SETTLE,
     UNIT,
@@ -38,9 +40,8 @@ DUMMY_GATE = 25
 ARRAY_CELLS = 26
 CALDAC_CELLS = 7
 
-# Drain of a cell in conversion, and at the integrators' mean during a comparison
+# Drain of a cell in conversion
 CONVERSION_DROP = 0.05
-COMPARISON_DROP = 0.17
 
 # Comparator walk, as in the offset bench but from 2.8 mV below the flip
 WINDOW_CURRENT = 100e-6
@@ -54,7 +55,6 @@ SFDR_BIN = 53
 SNR_BIN = 13
 
 NOISE_BAND = (10e3, 50e6)
-LOAD_OHMS = 50
 
 
 def bits(code, width):

@@ -127,16 +127,22 @@ class Runs:
 
 
 def run_ngspice(folder, name, output=None):
-    """Run folder/deck.sp in batch mode; any error, or a missing output file, fails the run."""
-    with open(folder / "ngspice.log", "w") as log:
+    """Run folder/deck.sp in batch mode; any error, or a missing output file, fails the run.
+
+    Standard error goes to a file of its own and follows standard output in
+    the returned text, because ngspice writes its convergence notes there in
+    the middle of printed lines.
+    """
+    with open(folder / "ngspice.log", "w") as log, open(folder / "ngspice.err", "w") as notes:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                              stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+                              stderr=notes, stdin=subprocess.DEVNULL)
     text = (folder / "ngspice.log").read_text(errors="replace")
+    text += "\n" + (folder / "ngspice.err").read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.search(r"(?i)\berror\b|aborted|timestep too small|singular", line)]
     if done.returncode != 0 or errors or (output and not (folder / output).exists()):
         detail = errors[0] if errors else f"exit {done.returncode}"
-        raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'}")
+        raise BenchError(f"{name} run failed: {detail}; see {folder / 'ngspice.log'} and ngspice.err")
     return text
 
 

@@ -164,6 +164,9 @@ ff_hot unless the table says otherwise.
 | cmp_noise | cmp_noise | 200 uV rms or less | input noise, an estimate from .noise |
 | cmp_decisions, cmp_resolve, cmp_disabled_supply | cmp_decision | 0 wrong, 4 ns, 2,000 nA | decisions at 0.2 uA and 1 uA, resolve time, leakage with EN low |
 | core_rout | core (signoff/core.toml) | 1.3 Mohm or more | an MSB cell's output resistance, because the comparator sees the cells 0.1 to 0.19 V lower than conversion does |
+| dnl_drift | drift | 0.15 LSB or less, both samples | the largest change of an MSB transition when words stored at the corner's own supply and temperature are used at 1.62 and 1.98 V, -40 and 85 C |
+| caldac_step | caldac | 0.2 to 0.3 LSB, both samples | the CALDAC's mean step over words 0 to 63 |
+| caldac_carry | caldac | within 0.5 step, both samples | the CALDAC's step from word 31 to 32 against its mean step |
 
 doc/design_notes.md ("Trim and word tolerance") gives the reason for the trim and word
 bounds.
@@ -265,9 +268,32 @@ for the same INL and DNL yield (capped at 99 %).
 flow/run_flow.sh takes kuscal_ctrl through the stock OpenROAD flow of the kit
 (sky130_fd_sc_hd, 10 ns clock) with slow and fast Liberty, and then times the routed
 result in one OpenROAD session per corner (sky130_fd_sc_hd ss at -40 C and 1.60 V, ff at
-100 C and 1.95 V) with a 5 % derate, and reports power with the typical Liberty at
-100 MHz (the code inputs switch on half the cycles, every other input on a tenth).
-`make flow` runs it by hand into build/flow.
+100 C and 1.95 V) with a 5 % derate. Power is reported with the typical Liberty at
+100 MHz from the switching activity of the routed netlist itself, simulated in Icarus with
+the kit's functional cell models (flow/kuscal_power_tb.sv): once converting the 10.16 MHz
+tone of the tone bench, once through the whole of command 3 with a fixed-seed comparator
+decision in every comparison. OpenSTA reads each VCD before it reports. Gates switch
+without delay in that simulation, so glitch power is not counted. `make flow` runs it by
+hand into build/flow.
+
+## Benches
+
+Every command bench builds its decks from the same top, harness and seed, so one sample
+is one die. The DC currents of the dnl, tone, drift and caldac benches are operating
+points of the whole DAC with CLK low, so every latch is open, and the logic and its
+bridges replaced by static sources into the same resistors (doc/design_notes.md,
+"Clocked DC decks replaced by operating points").
+
+| bench | what it runs |
+|---|---|
+| dnl | command 3 on transistors through d_cosim, read back 992 cycles later once w[1] is stored; operating points at the stored trim, at the conversion drain and with IOUTP 0.17 V below VDD as an integrator holds it; words 2 to 15 from the model's copy of the comparison on the latter, with a comparator offset drawn from the sample's seed at 2 mV at 3 sigma and 200 uV rms of noise; then the 15 transitions stepped on transistors |
+| tone | operating points at the reset trim and at every trim code, then the trim and words by the same modelled comparison, then 160 cycles of the 10.16 MHz tone |
+| drift | the same operating points and search as the tone bench on a seeded die, then every MSB transition with those words at the corner's own condition and at 1.62 and 1.98 V, -40 and 85 C, in one ngspice process |
+| caldac | operating points of MSB cell 1 with the CALDAC at words 0, 31, 32 and 63, and L at every trim code |
+| model | block runs at the corner, then 500 seeded dies through the same search (see Model bench) |
+| dc, step, hold | clocked decks of the whole DAC, the logic driven by command files in tests/cases |
+| bias | a clocked deck of the whole DAC with CAL, EN and one CALDAC bit driven as the logic drives them at a calibration's start and end |
+| cmp_decision, cmp_noise, cmp_offset | the comparator alone |
 
 ## Repository
 

@@ -11,7 +11,8 @@ cells of 64 I_u, the next three bits drive 7 thermometer-coded cells of 8 I_u, a
 last three bits drive binary cells of 1, 2 and 4 I_u. I_u is 2 mA / 1024. A dummy unit
 completes the lower segments, which together form the reference current L of 64 I_u.
 The MSB cells run from their own bias (VBM), and every other cell runs from the LSB bias
-(VBL), whose current a 5-bit trim code sets.
+(VBL), whose current a 5-bit trim code sets. Every cell has a cascode on VBC, a bias
+referred to VSS, so its source's drain holds still when VDD and the outputs move.
 
 The MSB cells are drawn small, and their mismatch is removed by a foreground
 calibration. First the trim search sets L equal to the mean MSB cell. Then a word search
@@ -199,8 +200,8 @@ or through a resistor, so no bias has a second operating point without current.
 
 | block | how its operating point is set |
 |---|---|
-| kuscal_bias | a reference diode on IREF, mirrored by an NMOS and a PMOS mirror into the 250 uA MSB diode (VBM), and into an LVT PMOS diode whose fixed and trim legs feed the LSB diode (VBL) |
-| kuscal_array, kuscal_caldac | sources on VBM or VBL with switch pairs, open loop |
+| kuscal_bias | a reference diode on IREF and one NMOS sink into an LVT PMOS bank, whose cascoded legs feed the 250 uA MSB diode (VBM) and the LSB diode (VBL) with its fixed and trim legs. VBP, the bank's cascode gate, is a PMOS diode fed by an NMOS mirror of IREF, and VBC, the cells' cascode gate, an NMOS diode fed by a bank leg |
+| kuscal_array, kuscal_caldac | sources on VBM or VBL with cascodes on VBC and switch pairs, open loop |
 | kuscal_cmp | the preamp's own diode, fed from VDD through a poly resistor and a switch that EN closes. Two resistively loaded stages in open loop, then a StrongARM latch and a set-reset latch |
 | kuscal_latch | a cross-coupled keeper, written on every cycle while the latch is open |
 | kuscal_route | inverter delay chain and switches |
@@ -297,5 +298,6 @@ clock feedthrough repeats in every period and cancels in that comparison.
 
 The current-source array is drawn in layout/kuscal_array.tcl. Each MSB cell is split into
 two halves placed point-symmetrically about the centre of the core, around the lower
-segments' units, and a ring of dummy devices surrounds the array. The other blocks are
-not drawn yet.
+segments' units, and each half's cascode sits in a row beside it. Every lower cell's
+cascode is in series with its unit finger on the same diffusion, and a ring of dummy
+devices surrounds the array. The other blocks are not drawn yet.

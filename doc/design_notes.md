@@ -461,3 +461,26 @@ faults were met. The testbench used a variable in a task before declaring it, wh
 stopped the compile, and the tone's first code change fell into the VCD's initial values,
 so every code bit showed 511 transitions in 512 cycles until one more sample was applied
 on the closing edge.
+
+## Drift of a mismatched die
+
+With the cascoded cells the nominal die drifts by 0.03 LSB at most, but the first drift
+runs on seeded dies gave 0.119 and 0.163 LSB at tt (drift bench, both samples, extracted
+core, run outside CI at commit f565919). Fitting each transition's change against its
+MSB cell's own error (the cell less the MSB mean, from the same bench's operating points)
+explains all of it to within 0.015 LSB.
+
+| sample | 1.62 V, -40 C | 1.62 V, 85 C | 1.98 V, -40 C | 1.98 V, 85 C | cell errors (LSB) |
+|---|---|---|---|---|---|
+| 1 | +0.161 x error + 0.038 | -0.090 x error - 0.048 | +0.156 x error + 0.060 | -0.093 x error - 0.029 | -0.67 to +0.66 |
+| 2 | +0.157 x error + 0.010 | -0.086 x error - 0.032 | +0.151 x error + 0.034 | -0.089 x error - 0.012 | -0.54 to +0.52 |
+
+Every MSB cell's mismatch error is 16 % larger at -40 C and 9 % smaller at 85 C than at
+27 C, and supply does not enter. The error is mostly a threshold mismatch times gm/Id,
+and gm/Id at a fixed current falls as mobility falls with temperature. A word stored at
+one temperature therefore holds the cell's error at that temperature only. Calibrating
+at -40 C and converting at 85 C, as ss_cold asks, scales the change by about a quarter of
+the cell's error. The cure is a lower gm/Id in the MSB sources at the same gate area: a
+longer L at the same W x L keeps sigma(V_T) and halves gm/Id at twice the length, which
+halves both the error and its drift but costs about 0.2 V of headroom. That is the next
+attempt, and dnl_drift stays in signoff/pending until it is made.

@@ -254,7 +254,35 @@ over the slow and fast Liberty corners with a 5 % derate is +0.42 ns for setup a
 
 A design without trim and CALDAC would need an MSB sigma(I)/I of 0.16 to 0.17 % to reach
 the same INL and DNL yield, against 0.58 to 0.74 % in kuscal, so the calibration saves
-12 to 20 times the MSB gate area (model bench).
+12 to 20 times the MSB sources' gate area (model bench). See Area for what the
+calibration itself costs.
+
+## Area
+
+The table gives the area of each block of the analog macro. The drawn core's figure is
+the sign-off's own, from signoff/core.toml. Every other block is not drawn yet, so its
+area is estimated from its devices' sizes (each finger with its contacted diffusion and
+end caps) times 1.81, the ratio of the drawn core's area to the same estimate of its own
+devices, and the integrators' MIM is counted at its drawn size. doc/area.py makes the
+table (`python3 doc/area.py build/signoff/core/report.json`).
+
+| block | instances | gate area (um^2) | MIM (um^2) | area (um^2) | source |
+|---|---|---|---|---|---|
+| kuscal_array | 1 | 1,991 | 0 | 6,333 | drawn, sign-off extraction |
+| kuscal_caldac | 1 | 387 | 0 | 1,171 | estimate from device sizes |
+| kuscal_bias | 1 | 5,070 | 0 | 12,279 | estimate from device sizes |
+| kuscal_route | 1 | 42 | 0 | 462 | estimate from device sizes |
+| kuscal_cmp | 1 | 840 | 64,800 | 70,322 | estimate from device sizes |
+| kuscal_latch | 39 | 75 | 0 | 1,704 | estimate from device sizes |
+| macro | | | | 92,270 | |
+
+The logic routes on a die of 171.5 x 171.5 um (29,400 um^2, flow bench) beside the macro.
+
+The two 65 pF integrators take 70 % of the macro. The calibration lets the 15 MSB sources
+use 480 um^2 of gate where a design without trim and CALDAC would need 12 to 20 times as
+much (model bench), about 5,300 to 9,100 um^2 more. That saving is of MSB gate area
+alone: the CALDAC, the comparator with its integrators and the logic cost more than it
+saves until the integrators are made smaller.
 
 ## Linearity before and after calibration
 

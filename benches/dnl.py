@@ -85,8 +85,8 @@ def main():
     # Command 3 on transistors, read back once w[1] is stored
     calibration = SETTLE + agreement_codes() + ["issue 3 0", f"idle {WORD1_STORED}", "dump"]
     sequence, waves = runs.run("cal", calibration, CURRENTS + INTEGRATORS)
-    if sequence.trim is None or 1 not in sequence.words:
-        raise BenchError("the calibration run did not read back the trim and w[1]")
+    if sequence.trim is None or 1 not in sequence.words or sequence.busy != 1:
+        raise BenchError("the calibration run did not read back the trim and w[1] while command 3 ran")
     trim, w1 = sequence.trim, sequence.words[1]
     cal_agreement = agreement(clocked_agreement(waves, sequence))
     drop = integrator_drop(waves, sequence)

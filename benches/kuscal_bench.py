@@ -107,9 +107,9 @@ class Runs:
         ]
         return "\n".join(lines) + "\n"
 
-    def run(self, name, sequence, saves, calibration_cycles=0):
+    def run(self, name, sequence, saves):
         """Run one deck in its own folder and return its log and waveforms."""
-        cycles = cycles_of(sequence) + calibration_cycles + 6
+        cycles = cycles_of(sequence) + 6
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for old in ("waves.txt", "kuscal_seq.log"):
@@ -331,7 +331,7 @@ def integrator_farads(runs, drop=0.17, frequency=1e6):
 
 
 def cycles_of(lines):
-    """Clock cycles that a command file takes, but for its calibrations."""
+    """Clock cycles that a command file takes, but for a calibration's wait for busy."""
     total = 0
     for line in lines:
         fields = line.split()
@@ -352,7 +352,7 @@ class Sequence:
     def __init__(self, path):
         if not path.exists():
             raise BenchError(f"{path} is missing: the logic never ran")
-        self.codes, self.words, self.trim, self.clip, self.calibrations = {}, {}, None, None, []
+        self.codes, self.words, self.trim, self.clip, self.busy = {}, {}, None, None, None
         self.starts, self.held_on = [], {}
         last_code = None
         self.ended = False
@@ -374,9 +374,8 @@ class Sequence:
                 self.words[int(fields[1])] = int(fields[2])
             elif fields[0] == "clip":
                 self.clip = int(fields[1])
-            elif fields[0] == "cal_done":
-                cycles = int(fields[2].split("=")[1])
-                self.calibrations.append((float(fields[1]) * 1e-9, cycles))
+            elif fields[0] == "busy":
+                self.busy = int(fields[1])
             elif fields[0] == "end":
                 self.ended = True
         if not self.ended:

@@ -31,11 +31,21 @@ paper 7.2).
 | supply VDD | 1.62 V to 1.98 V |
 | temperature | -40 C to 85 C |
 | clock | 100 MHz, on CLK and the logic's clk |
-| reference IREF | 50 uA into the pin |
+| reference IREF | 50 uA +-2.7 % into the pin, from a source of 5 Mohm or more |
 | load | 50 ohm from each of IOUTP and IOUTN to VDD |
+| start-up | 1 us from VDD and IREF within range to the first calibration |
 
 Full scale follows IREF, at 40 times IREF by design. Each output swings by about 100 mV
-below VDD.
+below VDD. With exactly 50 uA the macro alone puts full scale between -2.3 % (ss, 1.62 V,
+-40 C) and +1.9 % (ff, 1.98 V, 85 C) of 2 mA over the sign-off corners and their
+crossings (dc bench), which leaves IREF -2.7 % and +3.1 % before full scale leaves
+2 mA +-5 %.
+
+In a 1 us ramp of VDD and IREF from 0 V at tt, the clock-period means of VBM, VBL and
+VBC came within 50 uV of their final values 110 ns, 180 ns and 510 ns after the ramp
+ended (transient of the whole DAC with the extracted core and a static code, seeded
+sample 1, run outside CI). VBC moves the cells only through their cascodes, so the 1 us
+of the table leaves margin.
 
 ## Pins of the analog macro
 

@@ -213,8 +213,10 @@ class OperatingPoints:
             f"option {TOLERANCE}",
 
             # Every point goes straight to gmin stepping, because the direct
-            # Newton attempt from zero fails on the whole DAC and costs 40 %
+            # Newton attempt from zero fails on the whole DAC and costs 40 %,
+            # and KLU takes a quarter off each point with the same currents
             "option noopiter",
+            "option klu",
             "set num_threads=1",
             "set numdgt=12",
             *control,

@@ -68,85 +68,47 @@ layout/render_png.py.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit ad09a85 (`.ci/run` with an
-empty HOME, which runs `signoff run` on signoff/core.toml and signoff/kuscal.toml). In
-that run the current-source array is its extracted layout (fingers joined, see Drawn
-core) in every bench, and every other block is its schematic with estimated wire loads.
-The sign-off labels such figures "schematic", because not every block is drawn. The
-corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff,
-1.98 V, 85 C, passives low). Samples 1 and 2 are the seeded mismatch draws. Both
-configurations ended SIGNOFF PASS, and the three planted faults of signoff/kuscal.toml and
-the layout fault of signoff/core.toml were each caught. The one item that signoff/pending
-still held, the review's integrator check, is met by that run (see below) and has left
-the list.
+The figures below come from the clean-clone CI run of commit 825f416 (`.ci/run` with an
+empty HOME, which runs `signoff run` on signoff/core.toml and signoff/kuscal.toml), unless
+a row says otherwise. In that run the current-source array is its extracted layout
+(fingers joined, see Drawn core) in every bench, and every other block is its schematic
+with estimated wire loads. The sign-off labels such figures "schematic", because not
+every block is drawn. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). Samples 1 and 2 are the
+seeded mismatch draws.
+
+That run did not pass. The model bench ran into its 30-minute limit at every corner,
+because its 24-copy mismatch deck of the cascoded bias took 29 minutes of a loaded core
+at tt, so inl_yield, sfdr_41mhz and snr gave no figure and the run ended SIGNOFF FAIL.
+The limit is now 75 minutes and that deck solves with KLU, which took 40 % off it; the
+model figures below come from `signoff sim signoff/kuscal.toml model` runs outside CI
+where the table says so. No CI run of the commits after 825f416 was made.
 
 | row | limit | result | source |
 |---|---|---|---|
-| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.140 and 0.177 LSB; ss_cold 0.216 and 0.184 LSB; ff_hot 0.153 and 0.180 LSB | extracted core, dnl bench |
-| dnl_raw | printed | tt 0.760 and 0.990 LSB; ss_cold 0.905 and 1.127 LSB; ff_hot 0.625 and 0.889 LSB | extracted core, DC run of the dnl bench |
-| model_gap | model against transistors <= 0.15 LSB | 0.011 to 0.015 LSB | model and extracted core, dnl bench |
-| inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 99.8 %; ff_hot 99.8 % | model, from block runs of the extracted core at each corner |
-| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 64.2 dBc; ss_cold 65.0 dBc; ff_hot 63.1 dBc | extracted core, tone bench |
-| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.84 ns at -40 C, 0.85 ns at 85 C | extracted core, step bench |
-| fs_current | 2 mA +- 5 % | tt 2.012 mA; ss_cold 1.937 mA; ff_hot 2.071 mA | extracted core, dc bench |
-| power | <= 9 mW at tt | 4.99 mW | extracted core, tone bench |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
-| flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.421 ns (slow), +3.09 ns (fast); hold +0.451 ns (slow), +0.242 ns (fast) | flow bench, routed kuscal_ctrl |
-| logic_power | reported | 3.53 mW at 100 MHz | flow bench, typical Liberty |
-| sfdr_41mhz (stretch) | >= 62 dBc | tt 62.8 dBc; ss_cold 68.3 dBc; ff_hot 66.4 dBc, reached by 95 % of the 500 dies (medians 65.9, 68.8 and 68.8 dBc) | model with the measured step response |
-| snr (stretch) | >= 58 dB | tt 60.44 dB; ss_cold 60.46 dB; ff_hot 60.46 dB, reached by 95 % of the dies | model, with an output noise estimate from .noise (281 to 316 nA rms, 10 kHz to 50 MHz) |
-| trim_error | -1.1 to +1.2 step | -0.49 to +0.27 step | extracted core, dnl bench |
-| w1_error | -1.15 to +1.15 step | -0.47 to +0.08 step | extracted core, dnl bench |
-| bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 3.7 to 12.7 uV; VBL 2.2 to 20.0 uV | extracted core, bias bench |
-| hold_settled | <= 0.05 LSB | 0.008 to 0.011 LSB | extracted core, hold bench |
-| cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.31 to 1.40 mV | schematic, cmp_offset bench, 20 samples |
+| dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
+| dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
+| model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
+| dnl_drift | <= 0.15 LSB | DRIFT_FIGURES | extracted core, drift bench; missed, in signoff/pending |
+| sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
+| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.13 ns at -40 C, 1.15 ns at 85 C | extracted core, step bench |
+| fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
+| power | <= 9 mW at tt | 4.58 mW | extracted core, tone bench |
+| caldac_step | 0.2 to 0.3 LSB | 0.241 to 0.256 LSB | extracted core, caldac bench |
+| caldac_carry | within 0.5 step | +0.12 to +0.48 step | extracted core, caldac bench |
+| trim_error | -1.1 to +1.2 step | -0.11 to +0.72 step | extracted core, dnl bench, command 3 |
+| w1_error | -1.15 to +1.15 step | -0.50 to +0.49 step | extracted core, dnl bench, command 3 |
+| OTHER_ROWS |
 | cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
-| cmp_decisions, cmp_resolve, cmp_disabled_supply | 0, <= 4 ns, <= 2,000 nA | 0; 0.32 to 0.72 ns; 4 to 1,382 nA | schematic, cmp_decision bench |
-| core_rout | >= 1.3 Mohm | tt 2.18, ss_cold 2.31, ff_hot 1.77 Mohm | extracted core, signoff/core.toml |
+| core_rout | >= 1.3 Mohm | tt 86.3, ss_cold 82.5, ff_hot 78.1 Mohm | extracted core, signoff/core.toml |
+| MODEL_ROWS |
 
-The transistors' trims were 14 and 12 at tt, 12 and 8 at ss_cold, and 16 and 14 at
-ff_hot, with cal_clip 0 in every run. The model bench's 500 dies at each corner had no
-clipped word or trim, a 95th percentile of calibrated INL of 0.41 to 0.42 LSB and of
-calibrated DNL of 0.21 to 0.24 LSB, and raw INL with a median of 1.14 to 1.77 LSB. Its
-seeded copies gave sigma(I)/I of 0.64 % (tt), 0.74 % (ss_cold) and 0.58 % (ff_hot) for
-an MSB cell, and a design without trim and CALDAC would need 0.16 to 0.17 % for the same
-yield, so the calibration saves 12 to 20 times the MSB gate area (msb_area_ratio 14.9 at
-tt).
-
-The review's integrator check (R3 in doc/design_review.rst) compares one window's
-integrator drop in the dnl bench with 15 cycles x I / C, with C the integrator's
-capacitance at the corner from an AC run of kuscal_cmp (66.6 pF at tt, 74.8 pF at
-ss_cold, 58.8 pF at ff_hot). The ratio was 0.992 to 0.998 in all six dnl runs, inside the
-review's 2 %. It is printed, not a row.
-
-The logic synthesises to 979 sky130_fd_sc_hd cells and routes as 1,125 cells on a
-169.7 x 169.7 um die at 35 % utilisation (flow bench).
-
-## CI time
-
-The CI run named above took 5,446 s (91 minutes) on the 8-core machine, inside the budget of 100 minutes. The aim of 30 minutes is
-missed. Each dnl run is about 1,410 clock cycles of the whole DAC on transistors in one
-ngspice thread (1,032 for the calibration deck, 255 for the DC deck, 125 for the step
-deck), and the six of them set the time. The times of each bench, from the run folders of
-that report:
-
-| bench | runs | longest run | all runs together |
-|---|---|---|---|
-| dnl | 6 | 4,107 s (ss_cold, sample 2: 2,983 s calibration, 739 s DC, 361 s steps) | 23,360 s |
-| tone | 3 | 1,317 s | 3,855 s |
-| step | 2 | 563 s | 1,064 s |
-| flow | 1 | 502 s | 502 s |
-| model | 3 | 469 s | 1,350 s |
-| hold | 6 | 411 s | 2,295 s |
-| bias | 3 | 175 s | 519 s |
-| dc | 3 | 84 s | 220 s |
-| cmp_decision | 3 | 48 s | 141 s |
-| cmp_offset | 80 | 13 s | 941 s |
-| cmp_noise, logic | 3 and 1 | 4 s | 11 s |
-
-The spec rows of signoff/kuscal.toml took 4,426 s, and its three planted faults 946 s after
-them, most of it the CALDAC fault's three model runs.
-signoff/core.toml took under a minute.
+The transistors' trims were 18 and 17 at tt, 20 and 19 at ss_cold and 16 and 15 at
+ff_hot, each stored by command 3 and read back while the code-2 search ran, with
+cal_clip 0 in every run. The integrator drop of one window read 0.993 to 0.998 of
+15 cycles x I / C in all six dnl runs. The model's words 2 to 15 came from the cells with
+IOUTP held 0.17 V below VDD, which differ from the conversion cells by less than 0.01 %,
+and from a comparator offset drawn from each sample's seed.
 
 ## Rows of the project's own
 

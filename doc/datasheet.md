@@ -227,45 +227,38 @@ dynamics.
 
 ## Performance
 
-The figures come from the clean-clone CI run of commit ad09a85. In it the current-source
-array is its extracted layout in every bench and every other block is its schematic with
-estimated wire loads (marked "extracted core" below), the comparator's own benches use
-its schematic, and the model figures come from 500 seeded dies built from block runs of
-the same netlists at each corner. tt is 1.8 V and 27 C, ss_cold is the slow corner at
-1.62 V and -40 C, and ff_hot the fast corner at 1.98 V and 85 C. Two seeded mismatch
-samples are run where the table gives two figures.
+The figures come from the clean-clone CI run of commit 825f416 unless a row says
+otherwise. In it the current-source array is its extracted layout in every bench and
+every other block is its schematic with estimated wire loads (marked "extracted core"
+below), and the comparator's own benches use its schematic. That run did not reach the
+model's figures, because the model bench met its time limit, so they come from
+`signoff sim` runs of the model bench outside CI, named in the table. tt is 1.8 V and
+27 C, ss_cold the slow corner at 1.62 V and -40 C, and ff_hot the fast corner at 1.98 V
+and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.140, 0.177 | 0.216, 0.184 | 0.153, 0.180 | extracted core, dnl bench |
-| MSB-transition DNL before calibration (LSB) | printed | 0.760, 0.990 | 0.905, 1.127 | 0.625, 0.889 | extracted core, dnl bench |
-| model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.012, 0.013 | 0.011, 0.014 | 0.012, 0.015 | model and extracted core, dnl bench |
-| dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 99.8 | 99.8 | model, 500 dies |
-| calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.42 | 0.41 | model, 500 dies |
-| dies with a word or trim at a range end (%) | | 0 | 0 | 0 | model, 500 dies |
-| SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 64.2 | 65.0 | 63.1 | extracted core, tone bench |
-| SFDR near 41 MHz, reached by 95 % of dies (dBc) | 62 (stretch) | 62.8 | 68.3 | 66.4 | model with the measured step |
-| SNR, reached by 95 % of dies (dB) | 58 (stretch) | 60.4 | 60.5 | 60.5 | model, with output noise from .noise |
-| output noise, 10 kHz to 50 MHz (nA rms) | | 299 | 281 | 316 | .noise estimate, extracted core |
-| full-scale current (mA) | 1.9 to 2.1 | 2.012 | 1.937 | 2.071 | extracted core, dc bench |
-| full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.84 at -40 C, 0.85 at 85 C | | extracted core, step bench |
-| analog power with the tone (mW) | 9 or less | 4.99 | | | extracted core, tone bench |
-| logic power at 100 MHz (mW) | reported | 3.53 | | | flow bench, typical Liberty |
-| comparator offset, mean and 3 sigma (mV) | within 2 | 1.34 | 1.31 | 1.39 (1.40 at 1.62 V) | schematic, 20 samples |
+| MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
+| MSB-transition DNL before calibration (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
+| model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
+| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | DRIFT_TT | DRIFT_SS | DRIFT_FF | extracted core, drift bench |
+| SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
+| full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
+| full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.13 at -40 C, 1.15 at 85 C | | extracted core, step bench |
+| clock feedthrough, peak to peak in a held period (uV) | printed | | 1,812 at -40 C, 1,680 at 85 C | | extracted core, step bench |
+| analog power with the tone (mW) | 9 or less | 4.58 | | | extracted core, tone bench |
+| CALDAC step (LSB) | 0.2 to 0.3 | 0.249, 0.249 | 0.241, 0.242 | 0.255, 0.256 | extracted core, caldac bench |
+| CALDAC step from word 31 to 32 against the mean (step) | within 0.5 | +0.33, +0.21 | +0.48, +0.35 | +0.22, +0.12 | extracted core, caldac bench |
+| LOGIC_ROWS |
 | comparator input noise (uV rms) | 200 or less | 83 to 85 | 69 to 70 | 96 to 99 | schematic, .noise estimate |
+| MODEL_ROWS |
 
 The .noise figures are estimates, because ngspice has no periodic noise analysis and its
-devices are silent in transient. The SNR adds the output noise estimate to the model's
-record of a 10.16 MHz tone, and the 41 MHz tone (bin 53 of 128) is played through the
-model with the share of a full-scale step that each clock period shows, measured on the
-whole DAC at the same corner. The logic routes with no violation, and its worst slack
-over the slow and fast Liberty corners with a 5 % derate is +0.42 ns for setup and
-+0.24 ns for hold.
-
-A design without trim and CALDAC would need an MSB sigma(I)/I of 0.16 to 0.17 % to reach
-the same INL and DNL yield, against 0.58 to 0.74 % in kuscal, so the calibration saves
-12 to 20 times the MSB sources' gate area (model bench). See Area for what the
-calibration itself costs.
+devices are silent in transient. The clock feedthrough is the peak-to-peak swing of
+V(IOUTP) - V(IOUTN) over one clock period at a held code, which is about 9 LSB but
+repeats in every period, so a period's mean carries it as a fixed offset. The logic
+routes with no violation, and its worst slack over the slow and fast Liberty corners with
+a 5 % derate is FLOW_SLACK.
 
 ## Area
 

@@ -98,10 +98,17 @@ where the table says so. No CI run of the commits after 825f416 was made.
 | caldac_carry | within 0.5 step | +0.12 to +0.48 step | extracted core, caldac bench |
 | trim_error | -1.1 to +1.2 step | -0.11 to +0.72 step | extracted core, dnl bench, command 3 |
 | w1_error | -1.15 to +1.15 step | -0.50 to +0.49 step | extracted core, dnl bench, command 3 |
-| OTHER_ROWS |
+| bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 0.5 to 2.8 uV; VBL 2.4 to 8.7 uV | extracted core, bias bench |
+| hold_settled | <= 0.05 LSB | 0.0022 to 0.0040 LSB | extracted core, hold bench |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
+| flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.365 ns (slow), +3.08 ns (fast); hold +0.445 ns (slow), +0.240 ns (fast) | flow bench, routed kuscal_ctrl |
+| logic_power | reported | 1.72 mW converting the 10.16 MHz tone, 1.49 mW through command 3, at 100 MHz | flow bench, typical Liberty, activity simulated on the routed netlist |
+| cmp_decisions, cmp_resolve, cmp_disabled_supply | 0, <= 4 ns, <= 2,000 nA | 0; 0.32 to 0.41 ns; up to 1,382 nA | schematic, cmp_decision bench |
 | cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
 | core_rout | >= 1.3 Mohm | tt 86.3, ss_cold 82.5, ff_hot 78.1 Mohm | extracted core, signoff/core.toml |
-| MODEL_ROWS |
+| inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 100.0 %; ff_hot not run | model, `signoff sim` runs of commit 825f416's circuit outside CI (tt and ss_cold) |
+| sfdr_41mhz (stretch) | >= 62 dBc | tt 65.5 dBc; ss_cold 65.8 dBc, reached by 95 % of the 500 dies (medians 68.8 and 68.7 dBc) | the same model runs |
+| snr (stretch) | >= 58 dB | tt 60.44 dB; ss_cold 60.43 dB, reached by 95 % of the dies | the same model runs, with an output noise estimate from .noise (289 and 273 nA rms, 10 kHz to 50 MHz) |
 
 The transistors' trims were 18 and 17 at tt, 20 and 19 at ss_cold and 16 and 15 at
 ff_hot, each stored by command 3 and read back while the code-2 search ran, with
@@ -109,6 +116,20 @@ cal_clip 0 in every run. The integrator drop of one window read 0.993 to 0.998 o
 15 cycles x I / C in all six dnl runs. The model's words 2 to 15 came from the cells with
 IOUTP held 0.17 V below VDD, which differ from the conversion cells by less than 0.01 %,
 and from a comparator offset drawn from each sample's seed.
+
+The model runs gave sigma(I)/I of 0.70 % (tt) and 0.81 % (ss_cold) for an MSB cell, no
+clipped word or trim in 500 dies, and a 95th percentile of calibrated INL of 0.41 and
+0.44 LSB. A design without trim and CALDAC would need 0.16 % for the same INL and DNL
+yield, so the calibration saves 18 to 24 times the MSB sources' gate area
+(msb_area_ratio 17.8 at tt and 24.4 at ss_cold).
+
+## CI time
+
+CI_TIME_TEXT
+
+| bench | runs | longest run | all runs together |
+|---|---|---|---|
+BENCH_TIMES
 
 ## Rows of the project's own
 

@@ -126,7 +126,23 @@ use for the output at the next falling edge. The load port is closed while busy 
 so a write during a calibration is lost. rd_data follows rd_addr without a clock.
 
 You can store the words and trim of a calibration elsewhere and write them back later
-through the load port, which restores the calibrated state without a new calibration.
+through the load port, which restores the calibrated state without a new calibration at
+the supply and temperature of that calibration. Every cell is cascoded, so a supply
+change moves the transitions by a few hundredths of an LSB. Temperature moves them more,
+because an MSB cell's mismatch error grows by about 16 % from 27 C to -40 C and shrinks by
+about 9 % at 85 C, and the word holds the error of the calibration's own temperature. The
+drift bench measures the largest change of any transition when the words stored at a
+corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85 C.
+
+| calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end |
+|---|---|---|---|
+DRIFT_TABLE
+
+The limit of 0.15 LSB that the design aims at is not met yet (signoff/pending). Until it
+is, calibrate again after the temperature has moved by more than about 40 C if you need
+the calibrated DNL figures of this datasheet. The fit of the drift runs in
+doc/design_notes.md ("Drift of a mismatched die") puts the change of a cell with an error
+of 0.9 LSB near 0.1 LSB for 40 C.
 
 ## Commands and status
 
@@ -249,16 +265,19 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | analog power with the tone (mW) | 9 or less | 4.58 | | | extracted core, tone bench |
 | CALDAC step (LSB) | 0.2 to 0.3 | 0.249, 0.249 | 0.241, 0.242 | 0.255, 0.256 | extracted core, caldac bench |
 | CALDAC step from word 31 to 32 against the mean (step) | within 0.5 | +0.33, +0.21 | +0.48, +0.35 | +0.22, +0.12 | extracted core, caldac bench |
-| LOGIC_ROWS |
+| logic power at 100 MHz (mW) | reported | 1.72 converting the tone, 1.49 calibrating | | | flow bench, typical Liberty, simulated activity |
 | comparator input noise (uV rms) | 200 or less | 83 to 85 | 69 to 70 | 96 to 99 | schematic, .noise estimate |
-| MODEL_ROWS |
+| dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 100.0 | not run | model, 500 dies, run outside CI |
+| calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.44 | | model, 500 dies, run outside CI |
+| SFDR near 41 MHz, reached by 95 % of dies (dBc) | 62 (stretch) | 65.5 | 65.8 | | model with the measured step, run outside CI |
+| SNR, reached by 95 % of dies (dB) | 58 (stretch) | 60.4 | 60.4 | | model, with output noise from .noise, run outside CI |
 
 The .noise figures are estimates, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The clock feedthrough is the peak-to-peak swing of
 V(IOUTP) - V(IOUTN) over one clock period at a held code, which is about 9 LSB but
 repeats in every period, so a period's mean carries it as a fixed offset. The logic
 routes with no violation, and its worst slack over the slow and fast Liberty corners with
-a 5 % derate is FLOW_SLACK.
+a 5 % derate is +0.365 ns for setup and +0.240 ns for hold.
 
 ## Area
 
@@ -282,8 +301,8 @@ table (`python3 doc/area.py build/signoff/core/report.json`).
 The logic routes on a die of 171.5 x 171.5 um (29,400 um^2, flow bench) beside the macro.
 
 The two 65 pF integrators take 70 % of the macro. The calibration lets the 15 MSB sources
-use 480 um^2 of gate where a design without trim and CALDAC would need 12 to 20 times as
-much (model bench), about 5,300 to 9,100 um^2 more. That saving is of MSB gate area
+use 480 um^2 of gate where a design without trim and CALDAC would need 18 to 24 times as
+much (model bench at tt and ss_cold, run outside CI), about 8,100 to 11,200 um^2 more. That saving is of MSB gate area
 alone: the CALDAC, the comparator with its integrators and the logic cost more than it
 saves until the integrators are made smaller.
 

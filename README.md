@@ -89,7 +89,7 @@ where the table says so. No CI run of the commits after 825f416 was made.
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
 | dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
-| dnl_drift | <= 0.15 LSB | DRIFT_FIGURES | extracted core, drift bench; missed, in signoff/pending |
+| dnl_drift | <= 0.15 LSB | tt 0.163 (outside CI) and 0.119 LSB; ff_hot sample 2 0.174 LSB; the other three runs met the bench's 30-minute limit | extracted core, drift bench; missed, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
 | settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.13 ns at -40 C, 1.15 ns at 85 C | extracted core, step bench |
 | fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
@@ -125,11 +125,37 @@ yield, so the calibration saves 18 to 24 times the MSB sources' gate area
 
 ## CI time
 
-CI_TIME_TEXT
+The CI run of commit 825f416 took 7,720 s (129 minutes) on the 8-core machine and failed,
+while up to four other simulations of the same work ran beside it. The spec rows took
+7,110 s and the three planted faults 548 s after them, and each fault was caught. The
+model bench and four of the six drift runs met their 30-minute limits, so the numbers
+below for those two benches stop there. The budget of 75 minutes is missed, and so is the
+aim of 30 minutes (signoff/pending). Each dnl run is about 1,045 clock cycles of the
+whole DAC on transistors in one ngspice thread for command 3 (53 to 58 minutes of a
+loaded core) and about 120 operating points and 125 stepped cycles after it, and the six
+of them set the time. The operating points that replaced the clocked DC decks save about
+600 s of every dnl run and tone run, but the drift bench's 340 operating points and the
+model bench's 24 copies of the cascoded bias cost more than that. Since that run the
+operating-point decks and the model's mismatch deck solve with KLU (the same currents,
+25 % and 40 % faster), and the model and drift benches have 75 and 60 minutes. The times
+of each bench, from the run folders of that report:
 
 | bench | runs | longest run | all runs together |
 |---|---|---|---|
-BENCH_TIMES
+| dnl | 6 | 4,634 s (ss_cold_sample_1) | 25,211 s |
+| tone | 3 | 1,887 s (ff_hot) | 5,118 s |
+| drift | 6 | 1,798 s (ff_hot_sample_1) | 10,253 s |
+| model | 3 | 1,794 s (tt) | 5,242 s |
+| flow | 1 | 671 s (tt) | 671 s |
+| hold | 6 | 607 s (tt_sample_1) | 3,137 s |
+| step | 2 | 605 s (ss_cold_temp_85) | 1,173 s |
+| caldac | 6 | 385 s (ss_cold_sample_1) | 1,996 s |
+| bias | 3 | 310 s (tt) | 867 s |
+| dc | 3 | 101 s (ss_cold) | 295 s |
+| cmp_decision | 3 | 74 s (tt) | 197 s |
+| cmp_offset | 80 | 22 s (ss_cold_sample_9) | 1,128 s |
+| logic | 1 | 4 s (tt) | 4 s |
+| cmp_noise | 3 | 4 s (tt) | 9 s |
 
 ## Rows of the project's own
 

@@ -136,7 +136,9 @@ corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85
 
 | calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end |
 |---|---|---|---|
-DRIFT_TABLE
+| tt (1.8 V, 27 C) | 0.163 LSB | 0.119 LSB | 0.32 LSB (sample 2) |
+| ff_hot (1.98 V, 85 C) | not measured | 0.174 LSB | 0.30 LSB (sample 2) |
+| ss_cold (1.62 V, -40 C) | not measured | not measured | |
 
 The limit of 0.15 LSB that the design aims at is not met yet (signoff/pending). Until it
 is, calibrate again after the temperature has moved by more than about 40 C if you need
@@ -257,7 +259,7 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
 | MSB-transition DNL before calibration (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
 | model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
-| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | DRIFT_TT | DRIFT_SS | DRIFT_FF | extracted core, drift bench |
+| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | not measured | not measured, 0.174 | extracted core, drift bench (tt sample 1 outside CI) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
 | full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
 | full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.13 at -40 C, 1.15 at 85 C | | extracted core, step bench |

@@ -104,6 +104,7 @@ where the table says so. No CI run of the commits after 825f416 was made.
 | flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.365 ns (slow), +3.08 ns (fast); hold +0.445 ns (slow), +0.240 ns (fast) | flow bench, routed kuscal_ctrl |
 | logic_power | reported | 1.72 mW converting the 10.16 MHz tone, 1.49 mW through command 3, at 100 MHz | flow bench, typical Liberty, activity simulated on the routed netlist |
 | cmp_decisions, cmp_resolve, cmp_disabled_supply | 0, <= 4 ns, <= 2,000 nA | 0; 0.32 to 0.41 ns; up to 1,382 nA | schematic, cmp_decision bench |
+| cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.39 mV at ff_hot, 1.40 mV at ff_hot and 1.62 V | schematic, cmp_offset bench, 20 samples |
 | cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
 | core_rout | >= 1.3 Mohm | tt 86.3, ss_cold 82.5, ff_hot 78.1 Mohm | extracted core, signoff/core.toml |
 | inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 100.0 %; ff_hot not run | model, `signoff sim` runs of commit 825f416's circuit outside CI (tt and ss_cold) |

@@ -136,7 +136,7 @@ corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85
 
 | calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 0.163 LSB | 0.119 LSB | 0.32 LSB (sample 2) |
+| tt (1.8 V, 27 C) | 0.163 LSB (outside CI) | 0.119 LSB | 0.32 LSB (sample 2) |
 | ff_hot (1.98 V, 85 C) | not measured | 0.174 LSB | 0.30 LSB (sample 2) |
 | ss_cold (1.62 V, -40 C) | not measured | not measured | |
 
@@ -268,6 +268,7 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | CALDAC step (LSB) | 0.2 to 0.3 | 0.249, 0.249 | 0.241, 0.242 | 0.255, 0.256 | extracted core, caldac bench |
 | CALDAC step from word 31 to 32 against the mean (step) | within 0.5 | +0.33, +0.21 | +0.48, +0.35 | +0.22, +0.12 | extracted core, caldac bench |
 | logic power at 100 MHz (mW) | reported | 1.72 converting the tone, 1.49 calibrating | | | flow bench, typical Liberty, simulated activity |
+| comparator offset, mean and 3 sigma (mV) | within 2 | | | 1.39 (1.40 at 1.62 V) | schematic, 20 samples, worst corner |
 | comparator input noise (uV rms) | 200 or less | 83 to 85 | 69 to 70 | 96 to 99 | schematic, .noise estimate |
 | dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 100.0 | not run | model, 500 dies, run outside CI |
 | calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.44 | | model, 500 dies, run outside CI |

@@ -184,30 +184,31 @@ bounds.
 ## Linearity before and after calibration
 
 The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 2,
-from the dnl bench in the CI run of commit ad09a85, on the extracted core: with every
-word at its centre (raw, from the DC run's differential steps), with the transistors'
-trim and code-1 word and the model's words 2 to 15 (calibrated, stepped on transistors),
-and the model's own figure for the calibrated words. The stored trim was 12 and the words
-were 32 31 33 32 31 30 28 29 31 32 28 28 28 32 31 31. doc/datasheet.md plots every corner and sample of that run, and the INL of
-the model's 500 dies.
+from the dnl bench in the CI run of commit 825f416, on the extracted core: with every
+word at its centre (raw, from the operating points' differential steps), with the
+transistors' trim and code-1 word and the model's words 2 to 15 (calibrated, stepped on
+transistors), and the model's own figure for the calibrated words. Command 3 stored trim
+17 and w[1] = 33, and the words were 32 33 31 33 32 31 30 32 34 35 37 35 35 35 37 36.
+doc/datasheet.md plots every corner and sample of the CI run of commit ad09a85, which
+had the first release's cells, and the INL of the model's 500 dies of that run.
 
 | transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
 |---|---|---|---|
-| 1 | +0.163 | -0.130 | -0.133 |
-| 2 | -0.528 | -0.017 | -0.012 |
-| 3 | +0.055 | -0.177 | -0.164 |
-| 4 | +0.144 | -0.146 | -0.152 |
-| 5 | +0.254 | +0.023 | +0.035 |
-| 6 | +0.481 | +0.007 | +0.010 |
-| 7 | -0.371 | -0.145 | -0.152 |
-| 8 | -0.500 | -0.031 | -0.029 |
-| 9 | -0.274 | +0.012 | +0.023 |
-| 10 | +0.846 | -0.142 | -0.141 |
-| 11 | -0.044 | -0.045 | -0.044 |
-| 12 | -0.101 | -0.102 | -0.101 |
-| 13 | -0.990 | -0.003 | -0.003 |
-| 14 | +0.130 | -0.157 | -0.167 |
-| 15 | -0.112 | -0.109 | -0.112 |
+| 1 | -0.167 | +0.060 | +0.062 |
+| 2 | +0.292 | -0.242 | -0.241 |
+| 3 | -0.624 | -0.094 | -0.093 |
+| 4 | +0.285 | +0.054 | +0.054 |
+| 5 | +0.354 | +0.051 | +0.051 |
+| 6 | +0.051 | -0.180 | -0.180 |
+| 7 | -0.598 | -0.066 | -0.067 |
+| 8 | -0.381 | +0.092 | +0.091 |
+| 9 | -0.382 | -0.153 | -0.153 |
+| 10 | -0.517 | +0.001 | +0.001 |
+| 11 | +0.401 | -0.120 | -0.120 |
+| 12 | +0.099 | +0.099 | +0.098 |
+| 13 | -0.044 | -0.044 | -0.045 |
+| 14 | -0.651 | -0.133 | -0.132 |
+| 15 | +0.150 | -0.081 | -0.081 |
 
 ## Set-up
 

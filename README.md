@@ -89,7 +89,7 @@ where the table says so. No CI run of the commits after 825f416 was made.
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
 | dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
-| dnl_drift | <= 0.15 LSB | tt 0.163 (outside CI) and 0.119 LSB; ff_hot sample 2 0.174 LSB; the other three runs met the bench's 30-minute limit | extracted core, drift bench; missed, in signoff/pending |
+| dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot sample 2 0.174 LSB (tt sample 1 and ss_cold from `signoff sim` runs outside CI; ff_hot sample 1 not measured) | extracted core, drift bench; missed, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
 | settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.13 ns at -40 C, 1.15 ns at 85 C | extracted core, step bench |
 | fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
@@ -107,9 +107,9 @@ where the table says so. No CI run of the commits after 825f416 was made.
 | cmp_offset, cmp_offset_low_supply | within +-2 mV at 3 sigma | 1.39 mV at ff_hot, 1.40 mV at ff_hot and 1.62 V | schematic, cmp_offset bench, 20 samples |
 | cmp_noise | <= 200 uV rms | 69 to 99 uV (an estimate from .noise) | schematic, cmp_noise bench |
 | core_rout | >= 1.3 Mohm | tt 86.3, ss_cold 82.5, ff_hot 78.1 Mohm | extracted core, signoff/core.toml |
-| inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 100.0 %; ff_hot not run | model, `signoff sim` runs of commit 825f416's circuit outside CI (tt and ss_cold) |
-| sfdr_41mhz (stretch) | >= 62 dBc | tt 65.5 dBc; ss_cold 65.8 dBc, reached by 95 % of the 500 dies (medians 68.8 and 68.7 dBc) | the same model runs |
-| snr (stretch) | >= 58 dB | tt 60.44 dB; ss_cold 60.43 dB, reached by 95 % of the dies | the same model runs, with an output noise estimate from .noise (289 and 273 nA rms, 10 kHz to 50 MHz) |
+| inl_yield | >= 95 % of 500 dies with calibrated INL <= 0.6 LSB | tt 100.0 %; ss_cold 100.0 %; ff_hot 100.0 % | model, `signoff sim` runs of commit 825f416's circuit outside CI (ff_hot with KLU, at commit c5ac700) |
+| sfdr_41mhz (stretch) | >= 62 dBc | tt 65.5 dBc; ss_cold 65.8 dBc; ff_hot 68.4 dBc, reached by 95 % of the 500 dies (medians 68.8, 68.7 and 68.9 dBc) | the same model runs |
+| snr (stretch) | >= 58 dB | tt 60.44 dB; ss_cold 60.43 dB; ff_hot 60.43 dB, reached by 95 % of the dies | the same model runs, with an output noise estimate from .noise (289, 273 and 304 nA rms, 10 kHz to 50 MHz) |
 
 The transistors' trims were 18 and 17 at tt, 20 and 19 at ss_cold and 16 and 15 at
 ff_hot, each stored by command 3 and read back while the code-2 search ran, with
@@ -121,8 +121,10 @@ and from a comparator offset drawn from each sample's seed.
 The model runs gave sigma(I)/I of 0.70 % (tt) and 0.81 % (ss_cold) for an MSB cell, no
 clipped word or trim in 500 dies, and a 95th percentile of calibrated INL of 0.41 and
 0.44 LSB. A design without trim and CALDAC would need 0.16 % for the same INL and DNL
-yield, so the calibration saves 18 to 24 times the MSB sources' gate area
-(msb_area_ratio 17.8 at tt and 24.4 at ss_cold).
+yield, so the calibration saves 15 to 24 times the MSB sources' gate area
+(msb_area_ratio 17.8 at tt, 24.4 at ss_cold and 14.7 at ff_hot). The ff_hot model run took
+428 s for its 24-copy deck with KLU on an idle machine, against 1,715 s at tt without it
+on a loaded one.
 
 ## CI time
 

@@ -138,7 +138,7 @@ corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85
 |---|---|---|---|
 | tt (1.8 V, 27 C) | 0.163 LSB (outside CI) | 0.119 LSB | 0.32 LSB (sample 2) |
 | ff_hot (1.98 V, 85 C) | not measured | 0.174 LSB | 0.30 LSB (sample 2) |
-| ss_cold (1.62 V, -40 C) | not measured | not measured | |
+| ss_cold (1.62 V, -40 C) | 0.261 LSB (outside CI) | 0.203 LSB (outside CI) | 0.42 LSB (sample 1) |
 
 The limit of 0.15 LSB that the design aims at is not met yet (signoff/pending). Until it
 is, calibrate again after the temperature has moved by more than about 40 C if you need
@@ -259,7 +259,7 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
 | MSB-transition DNL before calibration (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
 | model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
-| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | not measured | not measured, 0.174 | extracted core, drift bench (tt sample 1 outside CI) |
+| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | not measured, 0.174 | extracted core, drift bench (tt sample 1 and ss_cold outside CI) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
 | full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
 | full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.13 at -40 C, 1.15 at 85 C | | extracted core, step bench |
@@ -270,10 +270,10 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | logic power at 100 MHz (mW) | reported | 1.72 converting the tone, 1.49 calibrating | | | flow bench, typical Liberty, simulated activity |
 | comparator offset, mean and 3 sigma (mV) | within 2 | | | 1.39 (1.40 at 1.62 V) | schematic, 20 samples, worst corner |
 | comparator input noise (uV rms) | 200 or less | 83 to 85 | 69 to 70 | 96 to 99 | schematic, .noise estimate |
-| dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 100.0 | not run | model, 500 dies, run outside CI |
-| calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.44 | | model, 500 dies, run outside CI |
-| SFDR near 41 MHz, reached by 95 % of dies (dBc) | 62 (stretch) | 65.5 | 65.8 | | model with the measured step, run outside CI |
-| SNR, reached by 95 % of dies (dB) | 58 (stretch) | 60.4 | 60.4 | | model, with output noise from .noise, run outside CI |
+| dies with calibrated INL of 0.6 LSB or less (%) | 95 or more | 100.0 | 100.0 | 100.0 | model, 500 dies, run outside CI |
+| calibrated INL, 95th percentile of the dies (LSB) | | 0.41 | 0.44 | 0.41 | model, 500 dies, run outside CI |
+| SFDR near 41 MHz, reached by 95 % of dies (dBc) | 62 (stretch) | 65.5 | 65.8 | 68.4 | model with the measured step, run outside CI |
+| SNR, reached by 95 % of dies (dB) | 58 (stretch) | 60.4 | 60.4 | 60.4 | model, with output noise from .noise, run outside CI |
 
 The .noise figures are estimates, because ngspice has no periodic noise analysis and its
 devices are silent in transient. The clock feedthrough is the peak-to-peak swing of
@@ -305,7 +305,8 @@ The logic routes on a die of 171.5 x 171.5 um (29,400 um^2, flow bench) beside t
 
 The two 65 pF integrators take 70 % of the macro. The calibration lets the 15 MSB sources
 use 480 um^2 of gate where a design without trim and CALDAC would need 18 to 24 times as
-much (model bench at tt and ss_cold, run outside CI), about 8,100 to 11,200 um^2 more. That saving is of MSB gate area
+much (model bench at tt and ss_cold, run outside CI; 15 times at ff_hot), about 8,100 to
+11,200 um^2 more. That saving is of MSB gate area
 alone: the CALDAC, the comparator with its integrators and the logic cost more than it
 saves until the integrators are made smaller.
 

@@ -484,3 +484,13 @@ the cell's error. The cure is a lower gm/Id in the MSB sources at the same gate 
 longer L at the same W x L keeps sigma(V_T) and halves gm/Id at twice the length, which
 halves both the error and its drift but costs about 0.2 V of headroom. That is the next
 attempt, and dnl_drift stays in signoff/pending until it is made.
+
+## Bench faults met with the new benches
+
+| failure | cause | fix |
+|---|---|---|
+| the model bench gave no figure in the CI run of 825f416 | its 24-copy mismatch deck of the cascoded bias took 29 minutes of a loaded core at tt and met the bench's 30-minute limit, and four drift runs met theirs | the deck solves with KLU (428 s at ff_hot on an idle machine, `signoff sim` run at commit c5ac700), and the model and drift benches have 75 and 60 minutes |
+| the model bench stopped with "i(vap1) was printed 26 times, not 27" | a gmin-stepping note on standard error landed in the middle of a printed line | ngspice's standard error goes to ngspice.err, apart from the printed values |
+| the tone bench stopped on a code held one cycle | the agreement check measured every labelled code of the tone run, not only the agreement codes | only the agreement codes are measured |
+| the tone bench stopped without SIGNOFF_SEED | a run without mismatch samples has no seed for the modelled comparator's offset | such a run draws from a fixed seed of its own |
+| the hold row could not be judged at tt | both samples printed 0.0009 LSB to four places, and the sign-off refuses identical samples | the figure is printed to six places |

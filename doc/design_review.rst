@@ -379,3 +379,13 @@ temperature points.
      - minor
      - None yet. The sfdr_41mhz row is a stretch row and gates nothing.
      - not yet covered
+   * - R47
+     - On a seeded die the stored words and trim drift by the threshold mismatch of each
+       MSB source and of the bias's mirrors (XDM, XPF, XPO, XDL), each times the change
+       of gm/Id from -40 to 85 C: about 0.06 and 0.11 LSB sigma at ss.
+     - serious
+     - None yet. MSB sources at L = 3 um took sample 1 at ss_cold from 0.261 to
+       0.183 LSB at 86 % more core and a third of the mismatch that calibration is there
+       to correct, and were not landed. A correction whose temperature law follows gm/Id
+       of the MSB sources is the next attempt.
+     - the dnl_drift row, in signoff/pending

@@ -485,6 +485,57 @@ longer L at the same W x L keeps sigma(V_T) and halves gm/Id at twice the length
 halves both the error and its drift but costs about 0.2 V of headroom. That is the next
 attempt, and dnl_drift stays in signoff/pending until it is made.
 
+## MSB sources three times longer
+
+The second attempt at dnl_drift drew every MSB source and the MSB diode at W = 32 um,
+L = 3 um, four times 8 um fingers as before. The kit models mismatch as a threshold
+shift alone (A_VT of 3.36 mV um for nfet_01v8, 10.9 mV um for pfet_01v8_lvt), so a
+cell's error is its threshold shift times gm/Id, and the stored word drifts by that shift
+times the change of gm/Id over temperature. In strong inversion that product falls as
+1/L at any width. A seeded trial of 45 single MSB cells gave these figures (proxy runs
+of the bias block and cells alone, ss, seeds 1 to 3, run outside CI):
+
+| MSB source | sigma of a cell's error | sigma of its change, -40 to 85 C | extra Vdsat at ss, -40 C |
+|---|---|---|---|
+| W 32, L 1 (as built) | 0.38 LSB | 0.058 LSB | |
+| W 32, L 2 | 0.20 LSB | 0.038 LSB | 0.06 V |
+| W 32, L 3 | 0.13 LSB | 0.027 LSB | 0.10 V |
+| W 24, L 4 | 0.10 LSB | 0.023 LSB | 0.20 V |
+
+At L = 3 um the VBC diode was lengthened to L = 2.6 um, which leaves the MSB source
+0.16 V and its cascode 0.22 V beyond Vdsat at ss, 1.62 V and -40 C with the outputs at
+VDD - 0.45 V, and every cascode 0.10 V at ss and 85 C. The VBM decoupling was dropped,
+because the MSB gates alone hold 9.5 pF and the time constant grew to 5.4 to 7.1 ns.
+The core was redrawn with the MSB pitch following the gate length: 107.4 x 109.2 um
+(11,775 um^2 in the sign-off's area figure, against 6,333), DRC and LVS clean.
+
+The drift bench on the schematic array at ss_cold gave 0.183 and 0.169 LSB on samples 1
+and 2, against 0.261 and 0.203 LSB at L = 1 um, and settling was 0.90 and 0.83 ns
+(step bench on the schematic, ss_cold, both temperature ends). Both ran outside CI on a trial netlist that was
+not landed. The row is still missed, because most of what is left moves every
+transition together: at 1.62 V and 85 C the 15 transitions of sample 1 moved by
+-0.105 LSB on average, each within 0.08 LSB of that. The nominal die accounts for
+-0.034 LSB of it. The rest is the mismatch of the bias's own mirrors, which sets the
+ratio of the MSB mean to the lower segments and drifts the same way. A 1 mV threshold
+shift in each bias device, on the nominal die at ss, moves every transition as follows:
+
+| device | change per mV, -40 to 85 C | sigma(V_T) | drift sigma, L = 1 um | drift sigma, L = 3 um |
+|---|---|---|---|---|
+| XDM, MSB diode | 0.180 LSB (L = 1), 0.140 LSB (L = 3) | 0.42 mV, 0.24 mV | 0.076 LSB | 0.034 LSB |
+| XPF, fixed LSB feed | 0.130 LSB | 0.49 mV | 0.064 LSB | 0.064 LSB |
+| XPO, MSB feed | 0.135 LSB | 0.24 mV | 0.032 LSB | 0.032 LSB |
+| XDL, LSB diode | 0.152 LSB | 0.15 mV | 0.022 LSB | 0.022 LSB |
+| all four | | | 0.107 LSB | 0.082 LSB |
+
+The change was not landed. At L = 3 um the MSB cells match to 0.17 to 0.21 % without
+calibration, a third of the first release, so the array is no longer far smaller than
+intrinsic matching would need, and the core grows by 86 % while the row is still missed.
+Holding 0.15 LSB on two samples at each corner needs a drift sigma near 0.06 LSB for a
+transition, which mirrors reach only at several times their present length in the bias
+and the array alike. The third attempt therefore aims at a correction that follows the
+drift instead: a CALDAC step and an LSB bias whose temperature law tracks gm/Id of the
+MSB sources, so that a stored word and trim keep cancelling their errors.
+
 ## Bench faults met with the new benches
 
 | failure | cause | fix |

@@ -492,8 +492,9 @@ L = 3 um, four times 8 um fingers as before. The kit models mismatch as a thresh
 shift alone (A_VT of 3.36 mV um for nfet_01v8, 10.9 mV um for pfet_01v8_lvt), so a
 cell's error is its threshold shift times gm/Id, and the stored word drifts by that shift
 times the change of gm/Id over temperature. In strong inversion that product falls as
-1/L at any width. A seeded trial of 45 single MSB cells gave these figures (proxy runs
-of the bias block and cells alone, ss, seeds 1 to 3, run outside CI):
+1/L at any width. A seeded trial of 45 single MSB cells gave these figures (the bias
+block and cells alone, each longer source's cascode gate raised by a bench source to keep
+its headroom, ss, seeds 1 to 3, run outside CI):
 
 | MSB source | sigma of a cell's error | sigma of its change, -40 to 85 C | extra Vdsat at ss, -40 C |
 |---|---|---|---|

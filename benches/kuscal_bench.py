@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+import time
 from pathlib import Path
 from typing import NamedTuple
 
@@ -25,7 +26,6 @@ from model.cells import (  # noqa: E402
 PERIOD = 10e-9
 COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
 HARNESS = ROOT / "benches" / "harness.spice"
-POINTS = "points.txt"
 
 # Latch inputs that the logic drives, in the top's port order
 INPUTS = ([f"c{index}" for index in range(26)] + [f"k{index}" for index in range(7)]
@@ -146,14 +146,197 @@ def run_ngspice(folder, name, output=None):
     return text
 
 
-# Operating points of the whole DAC
-def static_harness():
-    """The bench harness with the logic and its bridges replaced by static sources.
+# Static states as DC sweeps
+class StateSweep:
+    """Static states solved as DC sweeps of a state index.
 
-    The sources drive the same 1 kohm resistors into the latches, and no MOS
-    instance is added or moved, so one seed still gives the same die. CLK
-    sits low at an operating point, so every latch is open and follows its
-    input.
+    Every source that a state sets is a B-source whose value is a table of
+    the index on VSTATE, and a sweep steps that index by 1 over a run of
+    states. Each point after a sweep's first starts Newton from the point
+    before, where a separate op would start from scratch and need gmin
+    stepping.
+
+    In ngspice-45 a sweep whose first point needed gmin stepping fails
+    Newton at every later point and steps gmin again. The first state of
+    every sweep is therefore solved by op in a run of its own, and each
+    sweep runs in a deck of its own with nodesets at that solution, so that
+    its first point converges by Newton alone.
+    """
+
+    SWEPT = "VSTATE"
+    START = "start{}.txt"
+    OUTPUT = "points.txt"
+
+    # Sweeps converge at reltol 1e-4, because at 1e-3 a point reached from
+    # its neighbour stopped up to 1.3 nA from the op of the same state. The
+    # tighter test cost no time on the caldac bench.
+    REFINE = "option reltol=1e-4"
+
+    def __init__(self, sources):
+        self.sources = dict(sources)
+        self.points = []
+        self.sweeps = []
+
+    def add(self, values):
+        if set(values) != set(self.sources):
+            raise ValueError("a state must give every swept source its value")
+        self.points.append(dict(values))
+
+    def close(self, before=()):
+        """Sweep the states added since the last sweep, after the control lines before."""
+        first = self.sweeps[-1][1] + 1 if self.sweeps else 0
+        last = len(self.points) - 1
+        if last < first:
+            raise ValueError("a sweep needs at least one state")
+        self.sweeps.append((first, last, list(before)))
+
+    def cards(self):
+        """VSTATE and a B-source for every swept source, with its value at each index.
+
+        Values are kept as text, so a table holds exactly what an alter would
+        have set. A table keeps only the indices next to a change, and
+        between two indices its value is never solved.
+        """
+        lines = [f"{self.SWEPT} state 0 0"]
+        for name, (plus, minus) in self.sources.items():
+            column = [point[name] for point in self.points]
+            kept = [index for index, value in enumerate(column)
+                    if index in (0, len(column) - 1) or value != column[index - 1] or value != column[index + 1]]
+            pairs = [f"{index}, {column[index]}" for index in kept]
+            if len(pairs) == 1:
+                pairs.append(f"1, {column[0]}")
+            lines.append(f"{name} {plus} {minus} V=pwl(v(state),")
+            lines += ["+ " + ", ".join(pairs[start:start + 8]) + ("," if start + 8 < len(pairs) else ")")
+                      for start in range(0, len(pairs), 8)]
+        return lines
+
+    def run(self, folder, name, title, netlist, options, vectors):
+        """Solve every state and return the vectors at each, [index][vector].
+
+        netlist holds the deck's cards but the swept sources, options the
+        control lines that every run starts with. Each run has a folder of
+        its own under folder.
+        """
+        cards = [*netlist, "* swept sources, by state", *self.cards()]
+
+        # Solve each sweep's first state from scratch
+        # The op goes straight to gmin stepping, because the direct Newton
+        # attempt from zero always fails on these decks. The sweeps leave the
+        # option out, because in ngspice-45 it makes every point of a sweep
+        # step gmin.
+        control = [*options, "option noopiter", "set numdgt=12"]
+        for number, (first, _, before) in enumerate(self.sweeps):
+            control += [*before, f"alter {self.SWEPT} dc = {first}", "op",
+                        f"print all > {self.START.format(number)}"]
+        start = folder / "start"
+        text = self.solve(start, f"{name} start", title, cards, control, self.START.format(len(self.sweeps) - 1))
+        starts = stepping_runs(text)
+
+        # Sweep from each first state's solution
+        fixed = driven_nodes(cards)
+        rows, stepped = [], 0
+        for number, (first, last, before) in enumerate(self.sweeps):
+            values = read_nodes((start / self.START.format(number)).read_text(), start / self.START.format(number))
+            nodesets = [f".nodeset v({node})={value}" for node, value in values.items() if node not in fixed]
+            control = [*options, self.REFINE, "set numdgt=12", "set wr_singlescale", "set wr_vecnames", *before,
+                       f"dc {self.SWEPT} {first} {last} 1", f"wrdata {self.OUTPUT} " + " ".join(vectors)]
+            run = folder / f"sweep{number}"
+            text = self.solve(run, f"{name} sweep {number}", title, cards + nodesets, control, self.OUTPUT)
+            stepped += stepping_runs(text)
+            rows.append(self.read((run / self.OUTPUT).read_text(), vectors, first, last, run / self.OUTPUT))
+        print(f"{name}: {len(self.points)} states in {len(self.sweeps)} sweeps; gmin stepping at "
+              f"{starts} sweep starts and {stepped} later points", flush=True)
+        return np.concatenate(rows)
+
+    @staticmethod
+    def solve(folder, name, title, cards, control, output):
+        folder.mkdir(parents=True, exist_ok=True)
+        for old in folder.glob("*.txt"):
+            old.unlink()
+        lines = [title, *cards, ".control", *control, ".endc", ".end"]
+        (folder / "deck.sp").write_text("\n".join(lines) + "\n")
+        text = run_ngspice(folder, name, output)
+        if "transient op started" in text.lower():
+            raise BenchError(f"an operating point of {name} fell back to a transient; see {folder / 'ngspice.log'}")
+        return text
+
+    @staticmethod
+    def read(text, vectors, first, last, path):
+        """Vectors at the indices first to last, [point][vector], from one sweep's output.
+
+        The output holds a header of the index and the vectors, then a row a
+        point. An index out of turn, a missing point or a value that is not a
+        number fails the run.
+        """
+        header = ["v-sweep"] + [vector.lower() for vector in vectors]
+        lines = [line for line in text.splitlines() if line.strip()]
+        if not lines or [word.lower() for word in lines[0].split()] != header:
+            raise BenchError(f"{path} does not start with the header {' '.join(header)}")
+        rows = []
+        for line in lines[1:]:
+            try:
+                numbers = [float(word) for word in line.split()]
+            except ValueError:
+                numbers = []
+            if (len(numbers) != len(header) or numbers[0] != first + len(rows)
+                    or not np.all(np.isfinite(numbers))):
+                raise BenchError(f"unexpected line '{line.strip()}' in {path}")
+            rows.append(numbers[1:])
+        count = last - first + 1
+        if len(rows) != count:
+            raise BenchError(f"{path} holds {len(rows)} of {count} points; see ngspice.log beside it")
+        return np.array(rows).reshape(count, len(vectors))
+
+
+def stepping_runs(text):
+    """How often ngspice fell back to gmin or source stepping."""
+    return len(re.findall(r"(?im)^note: starting .*(?:gmin|source) stepping", text))
+
+
+def driven_nodes(cards):
+    """Nodes on a top-level V or B source, which take no nodeset.
+
+    A nodeset on such a node stopped the KLU sweep with "out of memory".
+    """
+    nodes, depth = {"0"}, 0
+    for line in cards:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0 and words[0][0] in "vb" and len(words) >= 3:
+            nodes.update(words[1:3])
+    return nodes
+
+
+def read_nodes(text, path):
+    """Node voltages from 'print all' after an op, without device nodes or branch currents."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if match and "#" not in match[1] and not match[1].startswith("i("):
+            values[match[1]] = match[2]
+    if not values:
+        raise BenchError(f"{path} holds no node voltages")
+    return values
+
+
+# Operating points of the whole DAC
+LOADS = {"VLOADP": "loadp", "VLOADN": "loadn"}
+
+
+def static_harness():
+    """The bench harness with the logic and its bridges taken out.
+
+    OperatingPoints drives the same 1 kohm resistors into the latches from
+    swept sources, and no MOS instance is added or moved, so one seed still
+    gives the same die. CLK sits low at an operating point, so every latch
+    is open and follows its input. VLOADP and VLOADN stay in place to carry
+    the output currents, and a swept source in series with each moves the
+    load's far end.
     """
     lines, skipping = [], False
     for line in HARNESS.read_text().splitlines():
@@ -164,11 +347,20 @@ def static_harness():
         words = line.split()
         skipping = bool(words) and (words[0].upper().startswith("A") or
                                     (words[0].lower() == ".model" and words[1].startswith("bridge")))
+        if words and words[0] in LOADS:
+            if words[2] != LOADS[words[0]]:
+                raise BenchError(f"{HARNESS} has {words[0]} into {words[2]}, not {LOADS[words[0]]}")
+            line = " ".join([words[0], words[1], f"{words[2]}_drop", *words[3:]])
         if not skipping:
             lines.append(line)
-    lines += ["", "* static logic levels"]
-    lines += [f"VS{name} {name}_a 0 dc 0" for name in INPUTS]
     return "\n".join(lines) + "\n"
+
+
+def static_sources():
+    """Nodes of the swept sources: one into each latch resistor, one in series with each load."""
+    sources = {f"BS{name}": (f"{name}_a", "0") for name in INPUTS}
+    sources |= {f"B{load[1:]}": (f"{node}_drop", node) for load, node in LOADS.items()}
+    return sources
 
 
 def input_levels(code, word, trim, rounding=False):
@@ -196,34 +388,20 @@ class OperatingPoints:
 
     Each state is (label, levels), with levels from input_levels. A state
     may also move the loads' far ends (drops below VDD of IOUTP and IOUTN
-    at that state's currents) or the supply and temperature.
+    at that state's currents) or the supply and temperature. Consecutive
+    states of one supply and temperature form one DC sweep.
     """
 
     def __init__(self, runs):
         self.runs = runs
 
-    def deck(self, name, control):
-        lines = [
-            f"* kuscal {name} operating points",
+    def netlist(self):
+        return [
             f'.include "{self.runs.header}"',
             f'.include "{self.runs.netlist}"',
             f'.include "{ROOT / "spice" / "kuscal.spice"}"',
             static_harness(),
-            ".control",
-            f"option {TOLERANCE}",
-
-            # Every point goes straight to gmin stepping, because the direct
-            # Newton attempt from zero fails on the whole DAC and costs 40 %,
-            # and KLU takes a quarter off each point with the same currents
-            "option noopiter",
-            "option klu",
-            "set num_threads=1",
-            "set numdgt=12",
-            *control,
-            ".endc",
-            ".end",
         ]
-        return "\n".join(lines) + "\n"
 
     def run(self, name, states, supply=False):
         """Solve every state and return {label: (I_P, I_N[, I_VDD])} in amperes.
@@ -233,64 +411,42 @@ class OperatingPoints:
         None for the bench's loads or (V_P, V_N), the values of VLOADP and
         VLOADN.
         """
-        control, current, vdd = [], {}, self.runs.vdd
-        condition_now, loads_now = None, (0.0, 0.0)
+        sweep = StateSweep(static_sources())
+        own = Condition(self.runs.vdd, self.runs.temp)
+        held = {node: 0 for node in INPUTS}
+        before, condition_now = [], None
         for label, levels, condition, loads in ((tuple(state) + (None, None))[:4] for state in states):
-            condition = condition or Condition(self.runs.vdd, self.runs.temp)
+            condition = condition or own
             if condition != condition_now:
-                vdd = condition.vdd
-                control += [f"option temp={condition.temp:g}", f"alter VDDA dc = {vdd:.4f}"]
-                current = {}
+                if condition_now is not None:
+                    sweep.close(before)
+                before = [f"option temp={condition.temp:g}", f"alter VDDA dc = {condition.vdd:.4f}"]
                 condition_now = condition
+            held.update(levels)
             loads = loads or (0.0, 0.0)
-            if loads != loads_now:
-                control += [f"alter VLOADP dc = {loads[0]:.6f}", f"alter VLOADN dc = {loads[1]:.6f}"]
-                loads_now = loads
-            for node, level in levels.items():
-                if current.get(node) != level:
-                    control.append(f"alter VS{node} dc = {vdd * level:.4f}")
-                    current[node] = level
-            control += ["op", f"echo point {label} >> {POINTS}"]
-            control += [f"print {vector} >> {POINTS}" for vector in self.currents(supply)]
+            values = {f"BS{node}": f"{condition.vdd * level:.4f}" for node, level in held.items()}
+            values |= {"BLOADP": f"{loads[0]:.6f}", "BLOADN": f"{loads[1]:.6f}"}
+            sweep.add(values)
+        sweep.close(before)
 
-        folder = self.runs.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / POINTS).unlink(missing_ok=True)
-        (folder / "deck.sp").write_text(self.deck(name, control))
         print(f"{name}: {len(states)} operating points at {self.runs.corner}", flush=True)
-        text = run_ngspice(folder, name, POINTS)
-        if "transient op started" in text.lower():
-            raise BenchError(f"an operating point fell back to a transient; see {folder / 'ngspice.log'}")
-        return self.parse((folder / POINTS).read_text(), [state[0] for state in states], supply, folder)
+        started = time.time()
+        options = [f"option {TOLERANCE}", "option klu", "set num_threads=1"]
+        values = sweep.run(self.runs.folder / name, name, f"* kuscal {name} operating points", self.netlist(),
+                           options, self.currents(supply))
+        print(f"{name}: ngspice took {time.time() - started:.0f} s", flush=True)
+        return self.label(values, [state[0] for state in states], self.runs.folder / name)
 
     @staticmethod
     def currents(supply):
         return ["i(vloadp)", "i(vloadn)"] + (["i(vdda)"] if supply else [])
 
-    @classmethod
-    def parse(cls, text, labels, supply, folder):
-        """Currents printed after each point's label, in the order they were asked for."""
-        names = cls.currents(supply)
-        points, label, values = {}, None, []
-        for line in text.splitlines():
-            words = line.split()
-            if not words:
-                continue
-            if len(words) == 2 and words[0] == "point" and label is None:
-                label, values = words[1], []
-                continue
-            match = re.match(r"^\s*(i\(\w+\))\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if label is None or not match or match[1].lower() != names[len(values)]:
-                raise BenchError(f"unexpected line '{line.strip()}' in {folder / POINTS}")
-            values.append(float(match[2]))
-            if len(values) == len(names):
-                points[label] = tuple(values)
-                label = None
-        missing = [label for label in labels if label not in points]
-        if missing or len(points) != len(labels):
-            raise BenchError(f"operating points {', '.join(missing[:3])} did not print their currents; "
-                             f"see {folder / 'ngspice.log'}")
-        return points
+    @staticmethod
+    def label(values, labels, folder):
+        """Currents of each state, by label."""
+        if len(set(labels)) != len(labels):
+            raise BenchError(f"two operating points share a label in {folder}")
+        return {label: tuple(float(value) for value in row) for label, row in zip(labels, values)}
 
 
 # Comparator alone with its preamp on, the bus idle and the latch in reset

@@ -10,12 +10,16 @@ from kuscal_bench import (
     INPUTS,
     BenchError,
     OperatingPoints,
+    StateSweep,
     cells_from_dc,
     comparison_loads,
     dc_states,
+    driven_nodes,
     input_levels,
     measured_trim_law,
+    read_nodes,
     static_harness,
+    static_sources,
 )
 from model.cells import UNIT, nominal_cells
 from model.transfer import transfer
@@ -30,8 +34,18 @@ def test_static_harness_keeps_the_circuit():
     assert not [card for card in cards if card.upper().startswith("A")]
     assert not [line for line in text.splitlines() if "bridge" in line and not line.startswith("*")]
     assert len([card for card in cards if card.startswith("RB")]) == len(INPUTS) == 44
-    assert len([card for card in cards if card.startswith("VS")]) == 44
-    assert "XDUT" in cards
+    assert "XDUT" in cards and "VDDA" in cards
+
+
+def test_static_sources_drive_the_latches_and_loads():
+    print("operating points: 44 swept sources into the latch resistors, one in series with each load")
+    sources = static_sources()
+    assert len(sources) == 46
+    assert all(sources[f"BS{name}"] == (f"{name}_a", "0") for name in INPUTS)
+    lines = static_harness().splitlines()
+    for load, node in (("VLOADP", "loadp"), ("VLOADN", "loadn")):
+        assert f"{load} vdda {node}_drop 0" in lines
+        assert sources[f"B{load[1:]}"] == (f"{node}_drop", node)
 
 
 def test_input_levels():
@@ -50,24 +64,93 @@ def test_input_levels_full_scale_and_rounding():
     assert not any(levels[f"k{bit}"] for bit in range(6))
 
 
-def test_parse_points():
-    print("operating points: labels and currents in the order asked for")
-    text = "point a\ni(vloadp) = 1.5e-03\ni(vloadn) = 2.5e-04\npoint b\ni(vloadp) = 3e-05\ni(vloadn) = 1e-3\n"
-    points = OperatingPoints.parse(text, ["a", "b"], False, FOLDER)
+def table_values(lines, name, count):
+    """A swept source's value at every index, from its pwl table."""
+    start = next(index for index, line in enumerate(lines) if line.startswith(name + " "))
+    text = " ".join(line.lstrip("+") for line in lines[start + 1:]).split(")")[0]
+    numbers = [float(word) for word in text.replace(",", " ").split()]
+    return np.interp(np.arange(count), numbers[0::2], numbers[1::2])
+
+
+def small_sweep():
+    sweep = StateSweep({"BSA": ("a_a", "0"), "BLOAD": ("load_drop", "load")})
+    for level, load in ((1, 0), (1, 0), (0, 0), (0, 0.17), (1, 0.17)):
+        sweep.add({"BSA": f"{1.8 * level:.4f}", "BLOAD": f"{load:.6f}"})
+    sweep.close(["option temp=27"])
+    sweep.add({"BSA": "1.6200", "BLOAD": "0.000000"})
+    sweep.close(["option temp=-40"])
+    return sweep
+
+
+def test_sweep_tables_hold_every_state():
+    print("operating points: each source's table gives its value at every state index")
+    sweep = small_sweep()
+    lines = sweep.cards()
+    assert lines[0] == "VSTATE state 0 0"
+    assert table_values(lines, "BSA", 6) == pytest.approx([1.8, 1.8, 0, 0, 1.8, 1.62])
+    assert table_values(lines, "BLOAD", 6) == pytest.approx([0, 0, 0, 0.17, 0.17, 0])
+    assert sweep.sweeps == [(0, 4, ["option temp=27"]), (5, 5, ["option temp=-40"])]
+
+
+def test_sweep_states_must_be_whole():
+    print("operating points: a state without every source, or an empty sweep, is refused")
+    sweep = StateSweep({"BSA": ("a_a", "0"), "BSB": ("b_a", "0")})
+    with pytest.raises(ValueError):
+        sweep.add({"BSA": "0.0000"})
+    with pytest.raises(ValueError):
+        sweep.close()
+
+
+def test_one_state_has_a_table():
+    print("operating points: a table of one state still has two points")
+    sweep = StateSweep({"BSA": ("a_a", "0")})
+    sweep.add({"BSA": "1.8000"})
+    lines = sweep.cards()
+    assert lines[1:] == ["BSA a_a 0 V=pwl(v(state),", "+ 0, 1.8000, 1, 1.8000)"]
+
+
+def test_sweep_output_is_read_by_index():
+    print("operating points: a sweep's rows from its first index, in the order of the vectors")
+    text = ("v-sweep i(vloadp) i(vloadn)\n"
+            " 5.000000000000e+00  1.5e-03  2.5e-04\n"
+            " 6.000000000000e+00  3e-05  1e-3\n")
+    values = StateSweep.read(text, ["i(vloadp)", "i(vloadn)"], 5, 6, FOLDER)
+    assert values.tolist() == [[1.5e-3, 2.5e-4], [3e-5, 1e-3]]
+    points = OperatingPoints.label(values, ["a", "b"], FOLDER)
     assert points == {"a": (1.5e-3, 2.5e-4), "b": (3e-5, 1e-3)}
 
 
 @pytest.mark.parametrize("text", [
-    "point a\ni(vloadp) = 1.5e-03\n",
-    "point a\ni(vloadn) = 1.5e-03\ni(vloadp) = 2.5e-04\n",
-    "point a\ni(vloadp) = 1.5e-03\ni(vloadn) = nan\n",
-    "point a\ni(vloadp) = 1.5e-03\nWarning: no convergence\ni(vloadn) = 2e-3\n",
+    "v-sweep i(vloadp) i(vloadn)\n0 1.5e-03 2e-3\n",
+    "v-sweep i(vloadp) i(vloadn)\n0 1.5e-03 2e-3\n2 1e-3 2e-3\n",
+    "v-sweep i(vloadn) i(vloadp)\n0 1.5e-03 2e-3\n1 1e-3 2e-3\n",
+    "v-sweep i(vloadp) i(vloadn)\n0 1.5e-03 2e-3\n1 1e-3 nan\n",
+    "v-sweep i(vloadp) i(vloadn)\n0 1.5e-03 2e-3\nWarning: no convergence\n1 1e-3 2e-3\n",
+    "v-sweep i(vloadp) i(vloadn)\n0 1.5e-03 2e-3\n1 1e-3\n",
+    "0 1.5e-03 2e-3\n1 1e-3 2e-3\n",
     "",
 ])
-def test_parse_fails_on_missing_or_garbled_points(text):
-    print("operating points: a missing, swapped or garbled current fails")
+def test_read_fails_on_missing_or_garbled_points(text):
+    print("operating points: a missing, swapped or garbled point fails")
     with pytest.raises(BenchError):
-        OperatingPoints.parse(text, ["a"], False, FOLDER)
+        StateSweep.read(text, ["i(vloadp)", "i(vloadn)"], 0, 1, FOLDER)
+
+
+def test_labels_must_be_unique():
+    print("operating points: two states of one label fail")
+    with pytest.raises(BenchError):
+        OperatingPoints.label(np.zeros((2, 2)), ["a", "a"], FOLDER)
+
+
+def test_nodesets_leave_out_driven_and_device_nodes():
+    print("operating points: no nodeset on a source's node, a device's own node or a branch current")
+    cards = ["VDDA vdda 0 1.8", "BSA a_a 0 V=pwl(v(state),", "+ 0, 1.8, 1, 0)", "RA a_a a 1k",
+             ".subckt inner x y", "VIN x y 0", ".ends"]
+    assert driven_nodes(cards) == {"0", "vdda", "a_a"}
+    text = "a = 1.2e+00\nvdda = 1.8e+00\nm.xdut.m1#body = 1e-12\ni(vdda) = -1e-3\nvdda#branch = -1e-3\n"
+    assert read_nodes(text, FOLDER) == {"a": "1.2e+00", "vdda": "1.8e+00"}
+    with pytest.raises(BenchError):
+        read_nodes("", FOLDER)
 
 
 def synthetic_points(cells, trim, words=None, droop=0.0):

@@ -399,6 +399,30 @@ and never read from the log. Every point spent about 40 % of its time in a direc
 attempt from zero that always failed, so the decks set `option noopiter` and go straight
 to gmin stepping, which gave the same currents to 12 digits.
 
+## Operating points by continuation
+
+Each operating point started from scratch and stepped gmin, which cost 3 to 5 s of a
+core for every state of the whole DAC. The states of one supply and temperature are now
+one DC sweep of a state index: every static source is a B-source whose value is a table
+of that index, and VLOADP and VLOADN keep their plain sources with a swept source in
+series. Each point then starts Newton from the one before. On the caldac bench at tt a
+run fell from 4.0 to 4.5 minutes to 1.5 to 1.7 minutes, and on the drift bench at tt
+from 16.5 minutes to 10.5 to 11.4 minutes, with every current within 25 pA of a
+separate op of the same state (runs outside CI).
+
+| failure | cause | fix |
+|---|---|---|
+| a sweep that stepped gmin at every point | in ngspice-45 a sweep whose first point needs gmin stepping fails Newton at every later point, and `option noopiter` makes every point step gmin | the first state of each sweep is solved by op in a run of its own, and the sweep starts from nodesets at that solution without noopiter |
+| points up to 1.3 nA from the op of the same state | a point reached from its neighbour stops within reltol 1e-3 of a different iterate | the sweeps converge at reltol 1e-4, which cost no time |
+| a KLU sweep that stopped with "out of memory" | nodesets on nodes that a top-level source drives | those nodes take no nodeset |
+
+Two other speed-ups were tried and dropped. KLU in the cosim transient stopped at its
+first step with "timestep too small" at a latch input, so the clocked decks keep the
+default solver. On the trial netlist with MSB sources at L = 3 um, KLU's gmin stepping
+failed at ss_cold and fell back to a transient operating point at about one state in
+ten, while the default solver stepped gmin at every state without a failure, so a future
+change of the array may need KLU taken out of the sweeps' first states.
+
 ## Words that held only where they were stored
 
 With words stored at one supply and temperature, every MSB transition of the first

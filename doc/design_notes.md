@@ -419,9 +419,9 @@ separate op of the same state (runs outside CI).
 Two other speed-ups were tried and dropped. KLU in the cosim transient stopped at its
 first step with "timestep too small" at a latch input, so the clocked decks keep the
 default solver. On the trial netlist with MSB sources at L = 3 um, KLU's gmin stepping
-failed at ss_cold and fell back to a transient operating point at about one state in
-ten, while the default solver stepped gmin at every state without a failure, so a future
-change of the array may need KLU taken out of the sweeps' first states.
+failed at ss_cold on some states and fell back to a transient operating point, while the
+default solver's dynamic gmin stepping converged at every state, so a future change of
+the array may need KLU taken out of the sweeps' first states.
 
 ## Words that held only where they were stored
 

@@ -407,8 +407,10 @@ one DC sweep of a state index: every static source is a B-source whose value is 
 of that index, and VLOADP and VLOADN keep their plain sources with a swept source in
 series. Each point then starts Newton from the one before. On the caldac bench at tt a
 run fell from 4.0 to 4.5 minutes to 1.5 to 1.7 minutes, and on the drift bench at tt
-from 16.5 minutes to 10.5 to 11.4 minutes, with every current within 25 pA of a
-separate op of the same state (runs outside CI).
+from 16.5 minutes to 10.5 to 11.4 minutes (runs outside CI). Every current of the
+caldac bench lies within 25 pA of a separate op of the same state, and of the drift bench
+within 1.1 nA (0.0006 LSB, at 1.98 V and 85 C). A reltol of 1e-5 brings the drift bench
+within 52 pA for about a third more time a point, and was not taken.
 
 | failure | cause | fix |
 |---|---|---|

@@ -418,6 +418,12 @@ within 52 pA for about a third more time a point, and was not taken.
 | points up to 1.3 nA from the op of the same state | a point reached from its neighbour stops within reltol 1e-3 of a different iterate | the sweeps converge at reltol 1e-4, which cost no time |
 | a KLU sweep that stopped with "out of memory" | nodesets on nodes that a top-level source drives | those nodes take no nodeset |
 
+A point in mid-sweep that needs gmin stepping leaves most later points of its sweep
+stepping gmin too, which the drift bench meets at -40 C (24 of 32 points at 1.62 V and
+-40 C on sample 1 at tt), and nodesets make every matrix load about five times slower on
+the whole DAC. The 24-copy mismatch deck of the model bench took 1,507 s as a sweep
+against 678 s as separate ops, so it still solves each state by op.
+
 Two other speed-ups were tried and dropped. KLU in the cosim transient stopped at its
 first step with "timestep too small" at a latch input, so the clocked decks keep the
 default solver. On the trial netlist with MSB sources at L = 3 um, KLU's gmin stepping

@@ -295,13 +295,15 @@ Every command bench builds its decks from the same top, harness and seed, so one
 is one die. The DC currents of the dnl, tone, drift and caldac benches are operating
 points of the whole DAC with CLK low, so every latch is open, and the logic and its
 bridges replaced by static sources into the same resistors (doc/design_notes.md,
-"Clocked DC decks replaced by operating points").
+"Clocked DC decks replaced by operating points"). The states of one supply and
+temperature are solved as one DC sweep of a state index, each point starting from the
+one before (doc/design_notes.md, "Operating points by continuation").
 
 | bench | what it runs |
 |---|---|
 | dnl | command 3 on transistors through d_cosim, read back 992 cycles later once w[1] is stored; operating points at the stored trim, at the conversion drain and with IOUTP 0.17 V below VDD as an integrator holds it; words 2 to 15 from the model's copy of the comparison on the latter, with a comparator offset drawn from the sample's seed at 2 mV at 3 sigma and 200 uV rms of noise; then the 15 transitions stepped on transistors |
 | tone | operating points at the reset trim and at every trim code, then the trim and words by the same modelled comparison, then 160 cycles of the 10.16 MHz tone |
-| drift | the same operating points and search as the tone bench on a seeded die, then every MSB transition with those words at the corner's own condition and at 1.62 and 1.98 V, -40 and 85 C, in one ngspice process |
+| drift | the same operating points and search as the tone bench on a seeded die, then every MSB transition with those words at the corner's own condition and at 1.62 and 1.98 V, -40 and 85 C, one sweep for each |
 | caldac | operating points of MSB cell 1 with the CALDAC at words 0, 31, 32 and 63, and L at every trim code |
 | model | block runs at the corner, then 500 seeded dies through the same search (see Model bench) |
 | dc, step, hold | clocked decks of the whole DAC, the logic driven by command files in tests/cases |

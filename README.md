@@ -82,7 +82,9 @@ because its 24-copy mismatch deck of the cascoded bias took 29 minutes of a load
 at tt, so inl_yield, sfdr_41mhz and snr gave no figure and the run ended SIGNOFF FAIL.
 The limit is now 75 minutes and that deck solves with KLU, which took 40 % off it; the
 model figures below come from `signoff sim signoff/kuscal.toml model` runs outside CI
-where the table says so. No CI run of the commits after 825f416 was made.
+where the table says so. The clean-clone CI run of commit 4ad0601 (see CI time) passed every
+row but dnl_drift and gave the same figures, the model's included: inl_yield 100.0 % at every
+corner, msb_area_ratio 17.84, 24.38 and 14.71.
 
 | row | limit | result | source |
 |---|---|---|---|
@@ -128,37 +130,37 @@ on a loaded one.
 
 ## CI time
 
-The CI run of commit 825f416 took 7,720 s (129 minutes) on the 8-core machine and failed,
-while up to four other simulations of the same work ran beside it. The spec rows took
-7,110 s and the three planted faults 548 s after them, and each fault was caught. The
-model bench and four of the six drift runs met their 30-minute limits, so the numbers
-below for those two benches stop there. The budget of 75 minutes is missed, and so is the
-aim of 30 minutes (signoff/pending). Each dnl run is about 1,045 clock cycles of the
-whole DAC on transistors in one ngspice thread for command 3 (53 to 58 minutes of a
-loaded core) and about 120 operating points and 125 stepped cycles after it, and the six
-of them set the time. The operating points that replaced the clocked DC decks save about
-600 s of every dnl run and tone run, but the drift bench's 340 operating points and the
-model bench's 24 copies of the cascoded bias cost more than that. Since that run the
-operating-point decks and the model's mismatch deck solve with KLU (the same currents,
-25 % and 40 % faster), and the model and drift benches have 75 and 60 minutes. The times
-of each bench, from the run folders of that report:
+The clean-clone CI run of commit 4ad0601 (`.ci/run` with an empty HOME) took 7,685 s
+(128 minutes) on the 8-core machine and ended SIGNOFF OPEN, with dnl_drift as its only
+missed row, all three planted faults caught (540 s) and signoff/core.toml passing. Up to
+three other simulations ran beside it in its first 25 minutes. Its figures are those of
+the CI run of 825f416 in the Results table, to the printed digits. The budget of 75
+minutes is missed, and so is the aim of 30 minutes (signoff/pending).
+
+The six dnl runs set the time. Each runs command 3 as about 1,045 clock cycles of the
+whole DAC on transistors in one ngspice thread, which took 4,369 to 4,960 s with every
+core busy against 3,693 s on a machine with five busy cores, and the other benches'
+work exceeds what the two spare cores can take in that time. The operating points now
+run as DC sweeps, which took the caldac and drift benches from 1,996 and 10,253 core
+seconds to 1,139 and 5,689, but that is off the dnl runs' path. The times of each bench,
+from the run folders of that report:
 
 | bench | runs | longest run | all runs together |
 |---|---|---|---|
-| dnl | 6 | 4,634 s (ss_cold_sample_1) | 25,211 s |
-| tone | 3 | 1,887 s (ff_hot) | 5,118 s |
-| drift | 6 | 1,798 s (ff_hot_sample_1) | 10,253 s |
-| model | 3 | 1,794 s (tt) | 5,242 s |
-| flow | 1 | 671 s (tt) | 671 s |
-| hold | 6 | 607 s (tt_sample_1) | 3,137 s |
-| step | 2 | 605 s (ss_cold_temp_85) | 1,173 s |
-| caldac | 6 | 385 s (ss_cold_sample_1) | 1,996 s |
-| bias | 3 | 310 s (tt) | 867 s |
-| dc | 3 | 101 s (ss_cold) | 295 s |
-| cmp_decision | 3 | 74 s (tt) | 197 s |
-| cmp_offset | 80 | 22 s (ss_cold_sample_9) | 1,128 s |
-| logic | 1 | 4 s (tt) | 4 s |
-| cmp_noise | 3 | 4 s (tt) | 9 s |
+| dnl | 6 | 6,096 s (ss_cold_sample_1) | 32,894 s |
+| tone | 3 | 1,801 s (ss_cold) | 5,063 s |
+| model | 3 | 1,583 s (ss_cold) | 4,434 s |
+| drift | 6 | 1,220 s (ss_cold_sample_1) | 5,689 s |
+| step | 2 | 703 s (ss_cold_temp_-40) | 1,366 s |
+| flow | 1 | 566 s (tt) | 566 s |
+| hold | 6 | 457 s (ss_cold_sample_2) | 2,462 s |
+| caldac | 6 | 360 s (ss_cold_sample_2) | 1,139 s |
+| bias | 3 | 269 s (ss_cold) | 652 s |
+| dc | 3 | 104 s (tt) | 278 s |
+| cmp_decision | 3 | 45 s (ff_hot) | 120 s |
+| cmp_offset | 80 | 23 s (ss_cold_sample_15) | 896 s |
+| logic | 1 | 6 s (tt) | 6 s |
+| cmp_noise | 3 | 3 s (ff_hot) | 8 s |
 
 ## Rows of the project's own
 

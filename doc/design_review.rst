@@ -384,8 +384,19 @@ temperature points.
        MSB source and of the bias's mirrors (XDM, XPF, XPO, XDL), each times the change
        of gm/Id from -40 to 85 C: about 0.06 and 0.11 LSB sigma at ss.
      - serious
-     - None yet. MSB sources at L = 3 um took sample 1 at ss_cold from 0.261 to
-       0.183 LSB at 86 % more core and a third of the mismatch that calibration is there
-       to correct, and were not landed. A correction whose temperature law follows gm/Id
-       of the MSB sources is the next attempt.
-     - the dnl_drift row, in signoff/pending
+     - None that meets the row. MSB sources at L = 3 um took sample 1 at ss_cold from
+       0.261 to 0.183 LSB at 86 % more core and a third of the mismatch that calibration
+       is there to correct; a PMOS bank of four times the gate area on top left about
+       0.13 and 0.17 LSB once its nominal shift is taken out. Neither was landed. A
+       stored word leaves about a third of the error it cancelled across 125 C, so the
+       row needs an array whose DNL needs no calibration (doc/design_notes.md, "Bias
+       bank at four times the area").
+     - the dnl_drift row, in signoff/pending after three attempts
+   * - R48
+     - The same CI work took 38 minutes on one 8-core machine (the run of a624407) and
+       128 minutes on another (the run of 4ad0601), past the 120-minute limit, so a
+       landing's time depends on the machine by a factor of about 3.6.
+     - serious
+     - None yet. The six dnl runs are the longest chain; simulator options change their
+       cost by less than 10 % (R21).
+     - the CI time in the README; the ci-time row of signoff/pending

@@ -82,16 +82,16 @@ because its 24-copy mismatch deck of the cascoded bias took 29 minutes of a load
 at tt, so inl_yield, sfdr_41mhz and snr gave no figure and the run ended SIGNOFF FAIL.
 The limit is now 75 minutes and that deck solves with KLU, which took 40 % off it; the
 model figures below come from `signoff sim signoff/kuscal.toml model` runs outside CI
-where the table says so. The clean-clone CI run of commit 4ad0601 (see CI time) passed every
-row but dnl_drift and gave the same figures, the model's included: inl_yield 100.0 % at every
-corner, msb_area_ratio 17.84, 24.38 and 14.71.
+where the table says so. The clean-clone CI runs of commits 4ad0601 and a624407 (see CI
+time) passed every row but dnl_drift and gave the same figures, the model's included:
+inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71.
 
 | row | limit | result | source |
 |---|---|---|---|
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
 | dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
-| dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot sample 2 0.174 LSB (tt sample 1 and ss_cold from `signoff sim` runs outside CI; ff_hot sample 1 not measured) | extracted core, drift bench; missed, in signoff/pending |
+| dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI run of a624407) | extracted core, drift bench; missed after three attempts, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
 | settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.13 ns at -40 C, 1.15 ns at 85 C | extracted core, step bench |
 | fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
@@ -130,37 +130,40 @@ on a loaded one.
 
 ## CI time
 
-The clean-clone CI run of commit 4ad0601 (`.ci/run` with an empty HOME) took 7,685 s
-(128 minutes) on the 8-core machine and ended SIGNOFF OPEN, with dnl_drift as its only
-missed row, all three planted faults caught (540 s) and signoff/core.toml passing. Up to
-three other simulations ran beside it in its first 25 minutes. Its figures are those of
-the CI run of 825f416 in the Results table, to the printed digits. The budget of 75
-minutes is missed, and so is the aim of 30 minutes (signoff/pending).
+The clean-clone CI run of commit a624407 (`.ci/run` with an empty HOME, nothing else
+running on the 8-core machine) took 2,299 s (38 minutes) and ended SIGNOFF OPEN, with
+dnl_drift as its only missed row, all three planted faults caught (255 s) and
+signoff/core.toml passing. The spec rows took 2,009 s. Its figures are those of the
+Results table to the printed digits. That is within the budget of 75 minutes and over
+the aim of 30 minutes (signoff/pending).
 
-The six dnl runs set the time. Each runs command 3 as about 1,045 clock cycles of the
-whole DAC on transistors in one ngspice thread, which took 4,369 to 4,960 s with every
-core busy against 3,693 s on a machine with five busy cores, and the other benches'
-work exceeds what the two spare cores can take in that time. The operating points now
-run as DC sweeps, which took the caldac and drift benches from 1,996 and 10,253 core
-seconds to 1,139 and 5,689, but that is off the dnl runs' path. The times of each bench,
-from the run folders of that report:
+The same work has taken far longer on other machines of the same size: the clean-clone
+CI run of commit 4ad0601, whose benches and circuit are those of a624407, took 7,685 s
+(128 minutes), with 55,600 core seconds in its run folders against 15,530 here. There
+each dnl calibration transient took 4,369 to 4,960 s, here 983 to 1,060 s, with every
+core busy in both. The time of a landing therefore depends on the machine by a factor
+of about 3.6, and a machine as slow as that one would take the run past its 120-minute
+limit. The six dnl runs are the longest chain: each runs command 3 as about 1,045
+clock cycles of the whole DAC on transistors in one ngspice thread, then operating
+points and 125 stepped cycles. The times of each bench in the run of a624407, from the
+run folders of that report (first file written to last):
 
 | bench | runs | longest run | all runs together |
 |---|---|---|---|
-| dnl | 6 | 6,096 s (ss_cold_sample_1) | 32,894 s |
-| tone | 3 | 1,801 s (ss_cold) | 5,063 s |
-| model | 3 | 1,583 s (ss_cold) | 4,434 s |
-| drift | 6 | 1,220 s (ss_cold_sample_1) | 5,689 s |
-| step | 2 | 703 s (ss_cold_temp_-40) | 1,366 s |
-| flow | 1 | 566 s (tt) | 566 s |
-| hold | 6 | 457 s (ss_cold_sample_2) | 2,462 s |
-| caldac | 6 | 360 s (ss_cold_sample_2) | 1,139 s |
-| bias | 3 | 269 s (ss_cold) | 652 s |
-| dc | 3 | 104 s (tt) | 278 s |
-| cmp_decision | 3 | 45 s (ff_hot) | 120 s |
-| cmp_offset | 80 | 23 s (ss_cold_sample_15) | 896 s |
-| logic | 1 | 6 s (tt) | 6 s |
-| cmp_noise | 3 | 3 s (ff_hot) | 8 s |
+| dnl | 6 | 1,369 s (ss_cold_sample_1) | 7,639 s |
+| drift | 6 | 545 s (ss_cold_sample_1) | 2,673 s |
+| tone | 3 | 459 s (ss_cold) | 1,300 s |
+| model | 3 | 441 s (ff_hot) | 1,280 s |
+| hold | 6 | 171 s (tt_sample_1) | 897 s |
+| caldac | 6 | 134 s (ss_cold_sample_2) | 462 s |
+| cmp_offset | 80 | 7 s (ff_hot_vdd_1.62_sample_8) | 409 s |
+| step | 2 | 173 s (ss_cold_temp_-40) | 344 s |
+| flow | 1 | 212 s (tt) | 212 s |
+| bias | 3 | 66 s (tt) | 190 s |
+| dc | 3 | 27 s (ff_hot) | 77 s |
+| cmp_decision | 3 | 15 s (tt) | 44 s |
+| cmp_noise | 3 | 1 s (tt) | 3 s |
+| logic | 1 | 2 s (tt) | 2 s |
 
 ## Rows of the project's own
 

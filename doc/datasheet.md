@@ -136,13 +136,17 @@ corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85
 
 | calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end |
 |---|---|---|---|
-| tt (1.8 V, 27 C) | 0.163 LSB (outside CI) | 0.119 LSB | 0.32 LSB (sample 2) |
-| ff_hot (1.98 V, 85 C) | not measured | 0.174 LSB | 0.30 LSB (sample 2) |
-| ss_cold (1.62 V, -40 C) | 0.261 LSB (outside CI) | 0.203 LSB (outside CI) | 0.42 LSB (sample 1) |
+| tt (1.8 V, 27 C) | 0.163 LSB | 0.119 LSB | 0.32 LSB (sample 2) |
+| ff_hot (1.98 V, 85 C) | 0.233 LSB | 0.174 LSB | 0.30 LSB (sample 2) |
+| ss_cold (1.62 V, -40 C) | 0.261 LSB | 0.203 LSB | 0.42 LSB (sample 2) |
 
-The limit of 0.15 LSB that the design aims at is not met yet (signoff/pending). Until it
-is, calibrate again after the temperature has moved by more than about 40 C if you need
-the calibrated DNL figures of this datasheet. The fit of the drift runs in
+The figures are from the drift bench on the extracted core in the CI run of commit
+a624407. The limit of 0.15 LSB that the design aims at is not met (signoff/pending):
+across the whole temperature range a stored word leaves about a third of the mismatch
+error that it cancelled, and three attempts at the cells and the bias did not bring the
+change under 0.15 LSB (doc/design_notes.md, "Bias bank at four times the area").
+Calibrate again after the temperature has moved by more than about 40 C if you need the
+calibrated DNL figures of this datasheet. The fit of the drift runs in
 doc/design_notes.md ("Drift of a mismatched die") puts the change of a cell with an error
 of 0.9 LSB near 0.1 LSB for 40 C.
 
@@ -259,7 +263,7 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
 | MSB-transition DNL before calibration (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
 | model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
-| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | not measured, 0.174 | extracted core, drift bench (tt sample 1 and ss_cold outside CI) |
+| change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | 0.233, 0.174 | extracted core, drift bench (missed) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
 | full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
 | full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.13 at -40 C, 1.15 at 85 C | | extracted core, step bench |

@@ -569,6 +569,72 @@ and the array alike. The third attempt therefore aims at a correction that follo
 drift instead: a CALDAC step and an LSB bias whose temperature law tracks gm/Id of the
 MSB sources, so that a stored word and trim keep cancelling their errors.
 
+## Bias bank at four times the area
+
+The second attempt's note planned a correction whose temperature law follows gm/Id of
+the MSB sources. It was not built, because such a law follows the MSB sources' errors
+alone (see below), while at L = 3 um most of what was left moved every transition
+together and came from the bias. The third attempt went after the bias's share instead.
+On the trial netlist of the second attempt (MSB sources and diode at L = 3 um, VBC diode
+at L = 2.6 um, no VBM decoupling), every device of the PMOS bank (the diode, the MSB and
+fixed LSB feeds, the five trim legs, the VBC feed and the cascodes under them) was drawn
+at twice its width, and the mirror devices at L = 8 um against 4, so each has four times
+its gate area, half its threshold sigma and the same W/L, Vdsat and headroom. Fingers
+stayed at 7.6 um and the trim legs' at 0.42 um. The bank's mirror devices grow from
+about 3,200 to 12,800 um^2 of gate.
+
+The drift bench on the schematic array at ss_cold (`signoff sim signoff/kuscal.toml drift
+--corner ss_cold --schematic`, run outside CI on a trial netlist that was not landed) gave
+0.252 LSB on sample 1 and 0.216 LSB on sample 2, against 0.183 and 0.169 LSB for the
+second attempt and 0.261 and 0.203 LSB for the landed design. The same bench on the
+nominal die (no mismatch) explains why: every transition moved by +0.19 LSB at 1.62 V
+and 85 C and by +0.22 LSB at 1.98 V and 85 C, against -0.034 LSB at 1.62 V and 85 C
+for the second attempt. The bank (with the VBC feed) is the only change from the second
+attempt's netlist, so its longer devices moved the nominal ratio of the MSB current to
+the lower segments' over temperature; which leg moved was not traced. Less that nominal
+shift, the common move of the 15 transitions was -0.036 LSB on sample 1 (about half the
+second attempt's -0.07) and -0.089 LSB on sample 2, and each transition lay within 0.08
+to 0.095 LSB of that mean. With the
+nominal shift brought back to zero, the two samples would therefore sit near 0.13 and
+0.17 LSB: still over 0.15 on one sample, with 86 % more core and four times the bank.
+
+| failure | cause | fix |
+|---|---|---|
+| sample 1 gave no figure: "an operating point of steps start fell back to a transient" | with the longer MSB sources, KLU's gmin and source stepping failed on the first state at 85 C and at 1.98 V | the trial ran its operating points without KLU; the landed benches keep KLU, because their netlist converges with it |
+| a nominal shift of +0.2 LSB at 85 C | the bank at L = 8 um, its only change; which leg moved over temperature was not traced | not pursued, because the mismatch part alone misses the row on sample 2 |
+
+### Why stored words cannot hold 0.15 LSB here
+
+The kit models mismatch as a threshold shift, so every cell's error at the calibration
+temperature is its shift times gm/Id. gm/Id at a fixed current falls with temperature
+in weak and strong inversion alike: the MSB cells' errors were 16 % larger at -40 C and
+9 % smaller at 85 C than at 27 C ("Drift of a mismatched die"). A stored word cancels
+the error at one temperature and leaves that change of it at the other end, and the
+bias mirrors and lower segments add theirs to every transition. The CI run of a624407
+shows this on every die (dnl bench and drift bench, same seed, extracted core):
+
+| die | dnl_raw (before calibration) | dnl_drift | ratio |
+|---|---|---|---|
+| tt sample 1 | 0.838 LSB | 0.163 LSB | 0.19 |
+| tt sample 2 | 0.651 LSB | 0.119 LSB | 0.18 |
+| ss_cold sample 1 | 0.774 LSB | 0.261 LSB | 0.34 |
+| ss_cold sample 2 | 0.634 LSB | 0.203 LSB | 0.32 |
+| ff_hot sample 1 | 0.708 LSB | 0.233 LSB | 0.33 |
+| ff_hot sample 2 | 0.558 LSB | 0.174 LSB | 0.31 |
+
+Words stored at tt see at most 67 C of change, and at ss_cold and ff_hot the full
+125 C, so the ratio is about 0.19 and 0.33. Holding 0.15 LSB at ss_cold and ff_hot
+therefore needs a raw DNL of about 0.45 LSB or less, which is better than the 0.5 LSB
+that the specification asks of the calibrated DAC: an array whose DNL needs no
+calibration at all. All three attempts follow that line. Cascodes (the first) removed the
+supply and drain-voltage terms, and longer sources (the second) and a larger bank (the
+third) cut the threshold errors that are left, each at a large cost in area and each
+still over 0.15 LSB on a seeded die. A correction whose own temperature law follows
+gm/Id could hold the MSB sources' errors, but the transitions also carry the lower
+segments' and the PMOS bank's errors, whose devices sit at other inversion levels and
+types, so no single law follows their sum. The row stays in signoff/pending with its
+best figure, 0.119 to 0.261 LSB on the landed design.
+
 ## Bench faults met with the new benches
 
 | failure | cause | fix |

@@ -9,7 +9,7 @@
 * They hold the outputs within 5 nA (0.001 LSB) of a run at reltol 1e-4.
 .option reltol=1e-3 abstol=1e-11 vntol=1e-6
 .save v(clk) i(VLOADP) i(VLOADN)
-.tran 50p 1580n 0 1n
+.tran 50p 1740n 0 1n
 
 .control
 set num_threads=1

@@ -7,9 +7,9 @@
 
 .option reltol=1e-4
 .save v(ioutp) v(ioutn) v(clk)
-* The 1 ns step limit keeps the 1.1 us run short, and the simulator still
+* The 1 ns step limit keeps the 1.3 us run short, and the simulator still
 * takes picosecond steps at every clock and code edge.
-.tran 10p 1140n 0 1n
+.tran 10p 1300n 0 1n
 
 .control
 set num_threads=1

@@ -328,9 +328,10 @@ temperature points.
      - The datasheet says that T0 to T4 are not latched. Logic power comes from simulated
        activity of a tone and of command 3. The step bench prints the feedthrough. The
        tone and drift benches search with the trim law their own operating points
-       measure. The step and hold benches still run on reset words.
+       measure. The step and hold benches load words alternating 0 and 63, so the whole
+       CALDAC switches at every transition they measure.
      - the flow bench's logic_power_tone_mw and logic_power_cal_mw; the step bench's
-       feedthrough_uv; the tone bench
+       feedthrough_uv; the tone bench; the settling and hold_settled rows
    * - R40
      - CI took 91 to 107 of its 120 minutes, and the clocked DC decks (255 cycles, 600 to
        740 s each) did work that operating points do in seconds.

@@ -93,7 +93,7 @@ inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71.
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
 | dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI run of a624407) | extracted core, drift bench; missed after three attempts, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
-| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.13 ns at -40 C, 1.15 ns at 85 C | extracted core, step bench |
+| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.18 ns at -40 C, 1.20 ns at 85 C, with the whole CALDAC switching (`signoff sim` runs of commit 97f2988 outside CI; 1.13 and 1.15 ns on the reset words) | extracted core, step bench |
 | fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
 | power | <= 9 mW at tt | 4.58 mW | extracted core, tone bench |
 | caldac_step | 0.2 to 0.3 LSB | 0.241 to 0.256 LSB | extracted core, caldac bench |
@@ -101,7 +101,7 @@ inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71.
 | trim_error | -1.1 to +1.2 step | -0.11 to +0.72 step | extracted core, dnl bench, command 3 |
 | w1_error | -1.15 to +1.15 step | -0.50 to +0.49 step | extracted core, dnl bench, command 3 |
 | bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 0.5 to 2.8 uV; VBL 2.4 to 8.7 uV | extracted core, bias bench |
-| hold_settled | <= 0.05 LSB | 0.0022 to 0.0040 LSB | extracted core, hold bench |
+| hold_settled | <= 0.05 LSB | 0.0024 to 0.0047 LSB, with the whole CALDAC switching at every transition (`signoff sim` runs of commit 97f2988 outside CI; 0.0022 to 0.0040 LSB on the reset words) | extracted core, hold bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.365 ns (slow), +3.08 ns (fast); hold +0.445 ns (slow), +0.240 ns (fast) | flow bench, routed kuscal_ctrl |
 | logic_power | reported | 1.72 mW converting the 10.16 MHz tone, 1.49 mW through command 3, at 100 MHz | flow bench, typical Liberty, activity simulated on the routed netlist |
@@ -175,7 +175,7 @@ ff_hot unless the table says otherwise.
 | trim_error | dnl | -1.1 to +1.2 step, both samples | the transistors' stored trim against the ideal trim of the same DC currents, in the step measured beside it |
 | w1_error | dnl | -1.15 to +1.15 step, both samples | the stored code-1 word against the ideal word of the same currents |
 | bias_vbm_en, bias_vbl_en | bias | 50 uV or less | VBM and VBL at the edges of EN and CAL, as a calibration starts and ends |
-| hold_settled | hold | 0.05 LSB or less, both samples | the output in the second cycle after an MSB transition against its value 20 cycles later |
+| hold_settled | hold | 0.05 LSB or less, both samples | the output in the second cycle after an MSB transition against its value 20 cycles later, with words alternating 0 and 63 so that the whole CALDAC switches |
 | cmp_offset | cmp_offset | within +-2 mV at 3 sigma, 20 samples | the comparator's offset, which the trim's range budget allows |
 | cmp_offset_low_supply | cmp_offset | the same, ff_hot at 1.62 V | the comparator's worst crossing |
 | cmp_noise | cmp_noise | 200 uV rms or less | input noise, an estimate from .noise |

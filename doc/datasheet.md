@@ -215,7 +215,7 @@ The benches show the following about this change.
 | bench | row | what it holds |
 |---|---|---|
 | bias | bias_vbm_en, bias_vbl_en | VBM and VBL, averaged over each of the 8 clock periods after CAL and EN rise or fall, stay within 50 uV of their mean over the 4 periods before |
-| hold | hold_settled | after an MSB transition on the reset words, the output in its second cycle is within 0.05 LSB of its value 20 cycles later |
+| hold | hold_settled | after an MSB transition, with words alternating 0 and 63 so that the whole CALDAC switches with it, the output in its second cycle is within 0.05 LSB of its value 20 cycles later |
 | step | settling | a full-scale step settles within 0.5 LSB in 7 ns |
 
 The dnl and tone benches load the stored trim and words into a new run and wait 16
@@ -266,8 +266,8 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | 0.233, 0.174 | extracted core, drift bench (missed) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
 | full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
-| full-scale settling to 0.5 LSB (ns) | 7 or less | | 1.13 at -40 C, 1.15 at 85 C | | extracted core, step bench |
-| clock feedthrough, peak to peak in a held period (uV) | printed | | 1,812 at -40 C, 1,680 at 85 C | | extracted core, step bench |
+| full-scale settling to 0.5 LSB, CALDAC switching from word 0 to 63 (ns) | 7 or less | | 1.18 at -40 C, 1.20 at 85 C | | extracted core, step bench (`signoff sim` runs of commit 97f2988) |
+| clock feedthrough, peak to peak in a held period (uV) | printed | | 1,775 at -40 C, 1,761 at 85 C | | extracted core, step bench (`signoff sim` runs of commit 97f2988) |
 | analog power with the tone (mW) | 9 or less | 4.58 | | | extracted core, tone bench |
 | CALDAC step (LSB) | 0.2 to 0.3 | 0.249, 0.249 | 0.241, 0.242 | 0.255, 0.256 | extracted core, caldac bench |
 | CALDAC step from word 31 to 32 against the mean (step) | within 0.5 | +0.33, +0.21 | +0.48, +0.35 | +0.22, +0.12 | extracted core, caldac bench |

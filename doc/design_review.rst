@@ -394,9 +394,10 @@ temperature points.
        bank at four times the area").
      - the dnl_drift row, in signoff/pending after three attempts
    * - R48
-     - The same CI work took 38 minutes on one 8-core machine (the run of a624407) and
-       128 minutes on another (the run of 4ad0601), past the 120-minute limit, so a
-       landing's time depends on the machine by a factor of about 3.6.
+     - The same CI work took 38 minutes on one 8-core machine (the run of a624407, and
+       39 minutes for bbaaca4) and 128 minutes on another (the run of 4ad0601), past the
+       120-minute limit, so a landing's time depends on the machine by a factor of about
+       3.6.
      - serious
      - None yet. The six dnl runs are the longest chain; simulator options change their
        cost by less than 10 % (R21).

@@ -82,18 +82,19 @@ because its 24-copy mismatch deck of the cascoded bias took 29 minutes of a load
 at tt, so inl_yield, sfdr_41mhz and snr gave no figure and the run ended SIGNOFF FAIL.
 The limit is now 75 minutes and that deck solves with KLU, which took 40 % off it; the
 model figures below come from `signoff sim signoff/kuscal.toml model` runs outside CI
-where the table says so. The clean-clone CI runs of commits 4ad0601 and a624407 (see CI
-time) passed every row but dnl_drift and gave the same figures, the model's included:
-inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71.
+where the table says so. The clean-clone CI runs of commits 4ad0601, a624407 and bbaaca4
+(see CI time) passed every row but dnl_drift and gave the same figures, the model's
+included (inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71),
+but for the step and hold rows, whose words bbaaca4 changed.
 
 | row | limit | result | source |
 |---|---|---|---|
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
 | dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
-| dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI run of a624407) | extracted core, drift bench; missed after three attempts, in signoff/pending |
+| dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI runs of a624407 and bbaaca4) | extracted core, drift bench; missed after three attempts, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
-| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.18 ns at -40 C, 1.20 ns at 85 C, with the whole CALDAC switching (`signoff sim` runs of commit 97f2988 outside CI; 1.13 and 1.15 ns on the reset words) | extracted core, step bench |
+| settling | <= 7 ns at ss_cold, 1.62 V, both temperature ends | 1.18 ns at -40 C, 1.20 ns at 85 C, with the whole CALDAC switching (CI run of bbaaca4; 1.13 and 1.15 ns on the reset words) | extracted core, step bench |
 | fs_current | 2 mA +- 5 % | tt 2.002 mA; ss_cold 1.955 mA; ff_hot 2.037 mA | extracted core, dc bench |
 | power | <= 9 mW at tt | 4.58 mW | extracted core, tone bench |
 | caldac_step | 0.2 to 0.3 LSB | 0.241 to 0.256 LSB | extracted core, caldac bench |
@@ -101,7 +102,7 @@ inl_yield 100.0 % at every corner, msb_area_ratio 17.84, 24.38 and 14.71.
 | trim_error | -1.1 to +1.2 step | -0.11 to +0.72 step | extracted core, dnl bench, command 3 |
 | w1_error | -1.15 to +1.15 step | -0.50 to +0.49 step | extracted core, dnl bench, command 3 |
 | bias_vbm_en, bias_vbl_en | <= 50 uV | VBM 0.5 to 2.8 uV; VBL 2.4 to 8.7 uV | extracted core, bias bench |
-| hold_settled | <= 0.05 LSB | 0.0024 to 0.0047 LSB, with the whole CALDAC switching at every transition (`signoff sim` runs of commit 97f2988 outside CI; 0.0022 to 0.0040 LSB on the reset words) | extracted core, hold bench |
+| hold_settled | <= 0.05 LSB | 0.0024 to 0.0047 LSB, with the whole CALDAC switching at every transition (CI run of bbaaca4; 0.0022 to 0.0040 LSB on the reset words) | extracted core, hold bench |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | logic bench (Icarus) |
 | flow_routed, flow_setup, flow_hold | no violation, no negative slack | 0 violations; setup +0.365 ns (slow), +3.08 ns (fast); hold +0.445 ns (slow), +0.240 ns (fast) | flow bench, routed kuscal_ctrl |
 | logic_power | reported | 1.72 mW converting the 10.16 MHz tone, 1.49 mW through command 3, at 100 MHz | flow bench, typical Liberty, activity simulated on the routed netlist |
@@ -130,39 +131,41 @@ on a loaded one.
 
 ## CI time
 
-The clean-clone CI run of commit a624407 (`.ci/run` with an empty HOME, nothing else
-running on the 8-core machine) took 2,299 s (38 minutes) and ended SIGNOFF OPEN, with
-dnl_drift as its only missed row, all three planted faults caught (255 s) and
-signoff/core.toml passing. The spec rows took 2,009 s. Its figures are those of the
-Results table to the printed digits. That is within the budget of 75 minutes and over
-the aim of 30 minutes (signoff/pending).
+The clean-clone CI run of commit bbaaca4 (`.ci/run` with an empty HOME, nothing else
+running on the 8-core machine) took 2,350 s (39 minutes) and ended SIGNOFF OPEN, with
+dnl_drift as its only missed row, all three planted faults caught (258 s) and
+signoff/core.toml passing. The spec rows took 2,056 s. Its figures are those of the
+Results table to the printed digits. The run of a624407, before the step and hold
+benches loaded their words and with up to three other simulations beside it, took
+2,299 s. Both are within the budget of 75 minutes and over the aim of 30 minutes
+(signoff/pending).
 
 The same work has taken far longer on other machines of the same size: the clean-clone
 CI run of commit 4ad0601, whose benches and circuit are those of a624407, took 7,685 s
-(128 minutes), with 55,600 core seconds in its run folders against 15,530 here. There
-each dnl calibration transient took 4,369 to 4,960 s, here 983 to 1,060 s, with every
-core busy in both. The time of a landing therefore depends on the machine by a factor
-of about 3.6, and a machine as slow as that one would take the run past its 120-minute
-limit. The six dnl runs are the longest chain: each runs command 3 as about 1,045
+(128 minutes), with 55,600 core seconds in its run folders against 15,530 in the run of
+a624407. There each dnl calibration transient took 4,369 to 4,960 s, in the run of
+a624407 983 to 1,060 s, with every core busy in both. The time of a landing therefore
+depends on the machine by a factor of about 3.6, and a machine as slow as that one
+would take the run past its 120-minute limit. The six dnl runs are the longest chain: each runs command 3 as about 1,045
 clock cycles of the whole DAC on transistors in one ngspice thread, then operating
-points and 125 stepped cycles. The times of each bench in the run of a624407, from the
-run folders of that report (first file written to last):
+points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
+run folders of that report (first file written to last), 15,684 core seconds in all:
 
 | bench | runs | longest run | all runs together |
 |---|---|---|---|
-| dnl | 6 | 1,369 s (ss_cold_sample_1) | 7,639 s |
-| drift | 6 | 545 s (ss_cold_sample_1) | 2,673 s |
-| tone | 3 | 459 s (ss_cold) | 1,300 s |
-| model | 3 | 441 s (ff_hot) | 1,280 s |
-| hold | 6 | 171 s (tt_sample_1) | 897 s |
-| caldac | 6 | 134 s (ss_cold_sample_2) | 462 s |
-| cmp_offset | 80 | 7 s (ff_hot_vdd_1.62_sample_8) | 409 s |
-| step | 2 | 173 s (ss_cold_temp_-40) | 344 s |
-| flow | 1 | 212 s (tt) | 212 s |
-| bias | 3 | 66 s (tt) | 190 s |
-| dc | 3 | 27 s (ff_hot) | 77 s |
-| cmp_decision | 3 | 15 s (tt) | 44 s |
-| cmp_noise | 3 | 1 s (tt) | 3 s |
+| dnl | 6 | 1,395 s (ss_cold_sample_2) | 7,575 s |
+| drift | 6 | 552 s (ss_cold_sample_1) | 2,634 s |
+| model | 3 | 437 s (ss_cold) | 1,270 s |
+| tone | 3 | 450 s (ss_cold) | 1,237 s |
+| hold | 6 | 202 s (ss_cold_sample_2) | 1,097 s |
+| caldac | 6 | 134 s (ss_cold_sample_2) | 484 s |
+| step | 2 | 226 s (ss_cold_temp_-40) | 437 s |
+| cmp_offset | 80 | 7 s (ff_hot_vdd_1.62_sample_20) | 391 s |
+| bias | 3 | 78 s (ff_hot) | 218 s |
+| flow | 1 | 209 s (tt) | 209 s |
+| dc | 3 | 30 s (ss_cold) | 84 s |
+| cmp_decision | 3 | 14 s (ss_cold) | 43 s |
+| cmp_noise | 3 | 1 s (ff_hot) | 3 s |
 | logic | 1 | 2 s (tt) | 2 s |
 
 ## Rows of the project's own

@@ -266,8 +266,8 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | 0.233, 0.174 | extracted core, drift bench (missed) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
 | full-scale current (mA) | 1.9 to 2.1 | 2.002 | 1.955 | 2.037 | extracted core, dc bench |
-| full-scale settling to 0.5 LSB, CALDAC switching from word 0 to 63 (ns) | 7 or less | | 1.18 at -40 C, 1.20 at 85 C | | extracted core, step bench (`signoff sim` runs of commit 97f2988) |
-| clock feedthrough, peak to peak in a held period (uV) | printed | | 1,775 at -40 C, 1,761 at 85 C | | extracted core, step bench (`signoff sim` runs of commit 97f2988) |
+| full-scale settling to 0.5 LSB, CALDAC switching from word 0 to 63 (ns) | 7 or less | | 1.18 at -40 C, 1.20 at 85 C | | extracted core, step bench (CI run of bbaaca4) |
+| clock feedthrough, peak to peak in a held period (uV) | printed | | 1,775 at -40 C, 1,761 at 85 C | | extracted core, step bench (CI run of bbaaca4) |
 | analog power with the tone (mW) | 9 or less | 4.58 | | | extracted core, tone bench |
 | CALDAC step (LSB) | 0.2 to 0.3 | 0.249, 0.249 | 0.241, 0.242 | 0.255, 0.256 | extracted core, caldac bench |
 | CALDAC step from word 31 to 32 against the mean (step) | within 0.5 | +0.33, +0.21 | +0.48, +0.35 | +0.22, +0.12 | extracted core, caldac bench |

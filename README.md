@@ -140,15 +140,16 @@ benches loaded their words and with up to three other simulations beside it, too
 2,299 s. Both are within the budget of 75 minutes and over the aim of 30 minutes
 (signoff/pending).
 
-The same work has taken far longer on other machines of the same size: the clean-clone
+The same work has taken far longer on another machine of the same size: the clean-clone
 CI run of commit 4ad0601, whose benches and circuit are those of a624407, took 7,685 s
-(128 minutes), with 55,600 core seconds in its run folders against 15,530 in the run of
-a624407. There each dnl calibration transient took 4,369 to 4,960 s, in the run of
-a624407 983 to 1,060 s, with every core busy in both. The time of a landing therefore
-depends on the machine by a factor of about 3.6, and a machine as slow as that one
-would take the run past its 120-minute limit. The six dnl runs are the longest chain: each runs command 3 as about 1,045
-clock cycles of the whole DAC on transistors in one ngspice thread, then operating
-points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
+(128 minutes, with up to three other simulations beside it in its first 25 minutes),
+with 55,600 core seconds in its run folders against 15,530 in the run of a624407. There
+each dnl calibration transient took 4,369 to 4,960 s, in the run of a624407 983 to
+1,060 s, with every core busy in both. The time of a landing therefore depends on the
+machine by a factor of about 3.6, and a machine as slow as that one would take the run
+past its 120-minute limit. The six dnl runs are the longest chain: each runs command 3
+as about 1,045 clock cycles of the whole DAC on transistors in one ngspice thread, then
+operating points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
 run folders of that report (first file written to last), 15,684 core seconds in all:
 
 | bench | runs | longest run | all runs together |

@@ -206,8 +206,7 @@ temperature points.
      - serious
      - VBM from the 250 uA diode of R17. The step bench holds code 1023 for 1 us and
        compares each point with the same clock phase 100 periods later.
-     - the settling row at ss_cold, -40 C and 85 C, in CI on the schematic array; on the
-       extracted core in a run outside CI (signoff/pending, settling-extracted-outside-ci)
+     - the settling row at ss_cold, -40 C and 85 C, in CI on the extracted core
    * - R25
      - The comparator matches cells with their drains 0.1 to 0.15 V lower than in
        conversion, and a cell output resistance near 180 kohm puts the chip's own words
@@ -399,6 +398,7 @@ temperature points.
        120-minute limit, so a landing's time depends on the machine by a factor of about
        3.6.
      - serious
-     - None yet. The six dnl runs are the longest chain; simulator options change their
-       cost by less than 10 % (R21).
+     - None yet. The six dnl runs are the longest chain. Of the simulator options, bypass
+       took 19 % off a piece of the calibration deck but moved the integrators by up to
+       0.4 of a trim step, and the others change the cost by less than 10 % (R21).
      - the CI time in the README; the ci-time row of signoff/pending

@@ -588,15 +588,16 @@ The drift bench on the schematic array at ss_cold (`signoff sim signoff/kuscal.t
 0.252 LSB on sample 1 and 0.216 LSB on sample 2, against 0.183 and 0.169 LSB for the
 second attempt and 0.261 and 0.203 LSB for the landed design. The same bench on the
 nominal die explains why (benches/drift.py run by hand at ss_cold on the same schematic
-netlist, with the sign-off's header but its mismatch switch off, outside CI): every transition moved by +0.19 LSB at 1.62 V
-and 85 C and by +0.22 LSB at 1.98 V and 85 C, against -0.034 LSB at 1.62 V and 85 C
-for the second attempt. The bank (with the VBC feed) is the only change from the second
+netlist, with the sign-off's header but its mismatch switch off, outside CI): every
+transition moved by +0.19 LSB at 1.62 V and 85 C and by +0.22 LSB at 1.98 V and 85 C,
+against -0.034 LSB at 1.62 V and 85 C for the second attempt. The bank (with the VBC feed) is the only change from the second
 attempt's netlist, so its longer devices moved the nominal ratio of the MSB current to
 the lower segments' over temperature; which leg moved was not traced. Less that nominal
 shift, the common move of the 15 transitions was -0.036 LSB on sample 1 (about half the
 second attempt's -0.07) and -0.089 LSB on sample 2, and each transition lay within 0.08
-to 0.095 LSB of that mean. With the nominal shift brought back to zero, the two samples would therefore sit near 0.13 and
-0.17 LSB: still over 0.15 on one sample, with 86 % more core and four times the bank.
+to 0.095 LSB of that mean. With the nominal shift brought back to zero, the two samples
+would therefore sit near 0.13 and 0.17 LSB: still over 0.15 on one sample, with 86 %
+more core and four times the bank.
 
 | failure | cause | fix |
 |---|---|---|

@@ -137,8 +137,10 @@ dnl_drift as its only missed row, all three planted faults caught (258 s) and
 signoff/core.toml passing. The spec rows took 2,056 s. Its figures are those of the
 Results table to the printed digits. The run of a624407, before the step and hold
 benches loaded their words and with up to three other simulations beside it, took
-2,299 s. Both are within the budget of 75 minutes and over the aim of 30 minutes
-(signoff/pending).
+2,299 s, and the run of cd775c7, whose changes after bbaaca4 are to the docs and to
+signoff/pending alone, took 2,709 s (45 minutes; spec rows 2,362 s, faults 304 s) with
+the same figures. All three are within the budget of 75 minutes and over the aim of 30
+minutes (signoff/pending).
 
 The same work has taken far longer on another machine of the same size: the clean-clone
 CI run of commit 4ad0601, whose benches and circuit are those of a624407, took 7,685 s

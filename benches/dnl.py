@@ -3,8 +3,11 @@
 import numpy as np
 
 from kuscal_bench import (
+    AGREEMENT_CODES,
     MSB_COUNT,
     PERIOD,
+    RESET_TRIM,
+    RESET_WORD,
     UNIT,
     SETTLE,
     TRIM_SETTLE,
@@ -21,8 +24,11 @@ from kuscal_bench import (
     comparator_model,
     describe_cells,
     dc_states,
+    input_levels,
     integrator_farads,
     output,
+    transition_states,
+    transitions,
     trim_steps,
 )
 from model.measure import msb_dnl, worst
@@ -129,10 +135,17 @@ def main():
     words = [int(word) for word in model.words]
     print("words: " + " ".join(str(word) for word in words), flush=True)
 
-    # Raw DNL from the DC run's own steps, with every word at its centre
+    # DNL before calibration: the same die at the reset trim and words
+    reset_states = [(label, input_levels(code, RESET_WORD, RESET_TRIM)) for label, code in AGREEMENT_CODES]
+    reset_states += transition_states("reset", None, RESET_TRIM, [RESET_WORD] * (MSB_COUNT + 1))
+    reset = points.run("reset", reset_states)
+    check_agreement(cal_agreement, agreement(reset), ("calibration", "reset"))
+    raw = transitions(reset, "reset")
+
+    # DNL at the stored trim, from the DC run's own steps, with every word at its centre
     below, at = msb_transition_codes()
-    centre = transfer(cells, trim, [32] * (MSB_COUNT + 1))
-    raw = msb_dnl(centre[below], centre[at], (centre[1023] - centre[0]) / 1023)
+    centre = transfer(cells, trim, [RESET_WORD] * (MSB_COUNT + 1))
+    trimmed = msb_dnl(centre[below], centre[at], (centre[1023] - centre[0]) / 1023)
 
     # Transistor steps with the calibrated words
     steps = SETTLE + [f"load 16 {trim}"] + [f"load {j} {words[j]}" for j in range(1, MSB_COUNT + 1)]
@@ -146,9 +159,11 @@ def main():
     model_dnl = msb_dnl(model_out[below], model_out[at], model_lsb)
     gap = np.abs(model_dnl - calibrated)
 
-    print(" j   raw    cal  model", flush=True)
+    print(f"raw: reset trim {RESET_TRIM}, every word {RESET_WORD}; trimmed: stored trim {trim}, every word {RESET_WORD}; "
+          "cal: calibrated words", flush=True)
+    print(" j   raw trimmed    cal  model", flush=True)
     for j in range(MSB_COUNT):
-        print(f"{j + 1:2d} {raw[j]:+.3f} {calibrated[j]:+.3f} {model_dnl[j]:+.3f}", flush=True)
+        print(f"{j + 1:2d} {raw[j]:+.3f}  {trimmed[j]:+.3f} {calibrated[j]:+.3f} {model_dnl[j]:+.3f}", flush=True)
     print(f"trim_transistors = {trim}")
     print(f"trim_model = {own.trim}")
     print(f"w1_transistors = {w1}")
@@ -160,6 +175,7 @@ def main():
     print(f"integrator_pf = {farads * 1e12:.3f}")
     print(f"integrator_ratio = {drop / expected:.4f}")
     print(f"dnl_raw_lsb = {worst(raw).magnitude:.4f}")
+    print(f"dnl_trimmed_lsb = {worst(trimmed).magnitude:.4f}")
     print(f"dnl_cal_lsb = {worst(calibrated).magnitude:.4f}")
     print(f"model_gap_lsb = {gap.max():.4f}")
     print(f"lsb_ua = {UNIT * 2e6:.4f}")

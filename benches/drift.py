@@ -21,35 +21,14 @@ from kuscal_bench import (
     input_levels,
     integrator_farads,
     measured_trim_law,
+    transition_states,
+    transitions,
 )
-from model.measure import msb_dnl, worst
+from model.measure import worst
 from model.search import calibrate
-from model.transfer import msb_transition_codes
 
 # The ends of the supply and temperature range
 ENDS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
-
-
-def transition_states(name, condition, trim, words):
-    """Endpoints and both sides of every MSB transition, with the stored trim and words."""
-    below, at = msb_transition_codes()
-    codes = [("0", 0), ("1023", 1023)]
-    codes += [(f"below{j}", int(code)) for j, code in enumerate(below, start=1)]
-    codes += [(f"at{j}", int(code)) for j, code in enumerate(at, start=1)]
-    return [(f"{name}_{label}", input_levels(code, words[code >> 6], trim), condition, None)
-            for label, code in codes]
-
-
-def transitions(points, name):
-    """DNL of the 15 MSB transitions on I_P - I_N."""
-    def differential(label):
-        positive, negative = points[f"{name}_{label}"][:2]
-        return positive - negative
-
-    lsb = (differential("1023") - differential("0")) / 1023
-    below = [differential(f"below{j}") for j in range(1, MSB_COUNT + 1)]
-    at = [differential(f"at{j}") for j in range(1, MSB_COUNT + 1)]
-    return msb_dnl(below, at, lsb)
 
 
 def main():

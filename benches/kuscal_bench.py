@@ -22,6 +22,8 @@ from model.cells import (  # noqa: E402
     Cells,
     TrimLaw,
 )
+from model.measure import msb_dnl  # noqa: E402
+from model.transfer import msb_transition_codes  # noqa: E402
 
 PERIOD = 10e-9
 COSIM_IMAGE = ROOT / "build" / "cosim" / "kuscal_cosim.vvp"
@@ -376,6 +378,28 @@ def input_levels(code, word, trim, rounding=False):
     controls = [0, 0, 0, 1, 0, 0]
     trim_bits = [(trim >> bit) & 1 for bit in range(5)]
     return dict(zip(INPUTS, cells + caldac + controls + trim_bits))
+
+
+def transition_states(name, condition, trim, words):
+    """Endpoints and both sides of every MSB transition, at one trim and set of words."""
+    below, at = msb_transition_codes()
+    codes = [("0", 0), ("1023", 1023)]
+    codes += [(f"below{j}", int(code)) for j, code in enumerate(below, start=1)]
+    codes += [(f"at{j}", int(code)) for j, code in enumerate(at, start=1)]
+    return [(f"{name}_{label}", input_levels(code, words[code >> 6], trim), condition, None)
+            for label, code in codes]
+
+
+def transitions(points, name):
+    """DNL of the 15 MSB transitions on I_P - I_N."""
+    def differential(label):
+        positive, negative = points[f"{name}_{label}"][:2]
+        return positive - negative
+
+    lsb = (differential("1023") - differential("0")) / 1023
+    below = [differential(f"below{j}") for j in range(1, MSB_COUNT + 1)]
+    at = [differential(f"at{j}") for j in range(1, MSB_COUNT + 1)]
+    return msb_dnl(below, at, lsb)
 
 
 class Condition(NamedTuple):

@@ -222,9 +222,9 @@ temperature points.
    * - R26
      - Long holds and extra DC codes in the dnl chain push CI past its budget.
      - serious
-     - dnl_raw comes from the DC run's differential steps with every word at its centre,
-       the step deck steps only the calibrated words, and the long holds run in the hold
-       bench beside the dnl chain.
+     - dnl_raw and the DNL at the stored trim come from operating points, the step deck
+       steps only the calibrated words, and the long holds run in the hold bench beside the
+       dnl chain.
      - the CI time in the README
    * - R27
      - VBL carries about 9 pF of gates, so a 10 ns time constant would need a diode of
@@ -312,7 +312,8 @@ temperature points.
      - IREF's tolerance was nowhere stated, and the macro alone spans several percent of
        full scale over the corners.
      - minor
-     - The datasheet states the IREF accuracy that the full-scale limit leaves.
+     - The datasheet gives the macro's own full-scale spread at exactly 50 uA, and states
+       that a die's mismatch and any IREF error move full scale further.
      - the fs_current row at three corners and the corner crossings' dc figures
    * - R38
      - Power-up was never simulated.
@@ -402,3 +403,9 @@ temperature points.
        took 19 % off a piece of the calibration deck but moved the integrators by up to
        0.4 of a trim step, and the others change the cost by less than 10 % (R21).
      - the CI time in the README; the ci-time row of signoff/pending
+   * - R49
+     - The datasheet gave IREF a tolerance without mismatch, the DNL at the stored trim
+       as before calibration, and held words as calibrated over temperature.
+     - minor
+     - Corrected. dnl_raw is taken at the reset trim and words.
+     - the dnl_raw row

@@ -137,11 +137,11 @@ def figure_line(text, name):
 
 
 def read_dnl_log(path):
-    """The DNL table of one dnl run: j, raw, calibrated and model DNL in LSB."""
+    """The DNL table of one dnl run: j, then raw, trimmed, calibrated and model DNL in LSB."""
     if not path.exists():
         raise PlotError(f"{shown(path)} is missing")
     lines = path.read_text(errors="replace").splitlines()
-    headers = [index for index, line in enumerate(lines) if line.split() == ["j", "raw", "cal", "model"]]
+    headers = [index for index, line in enumerate(lines) if line.split() == ["j", "raw", "trimmed", "cal", "model"]]
     if len(headers) != 1:
         raise PlotError(f"{shown(path)} holds {len(headers)} DNL table headers, not one: the run did not finish")
 
@@ -151,7 +151,7 @@ def read_dnl_log(path):
     for number, line in enumerate(rows, start=1):
         fields = line.split()
         try:
-            if len(fields) != 4 or int(fields[0]) != number:
+            if len(fields) != 5 or int(fields[0]) != number:
                 raise ValueError
             table.append([float(field) for field in fields[1:]])
         except ValueError:
@@ -164,8 +164,8 @@ def read_dnl_log(path):
 
     # Check the table against the run's own worst figures
     text = "\n".join(lines)
-    result = {"raw": table[:, 0], "cal": table[:, 1], "model": table[:, 2]}
-    for column, name in (("raw", "dnl_raw_lsb"), ("cal", "dnl_cal_lsb")):
+    result = {"raw": table[:, 0], "trimmed": table[:, 1], "cal": table[:, 2], "model": table[:, 3]}
+    for column, name in (("raw", "dnl_raw_lsb"), ("trimmed", "dnl_trimmed_lsb"), ("cal", "dnl_cal_lsb")):
         try:
             figure = figure_line(text, name)
         except PlotError as error:
@@ -353,7 +353,7 @@ def draw_dnl(data, label, folder):
                       label=describe(name))
 
     extent = max(1.0, max(np.abs(table["raw"]).max() for _, table in data["runs"]) * 1.1)
-    for axes, title in ((before, "Before calibration (every word at 32)"), (after, "After calibration")):
+    for axes, title in ((before, "Before calibration (trim 16, every word at 32)"), (after, "After calibration")):
         axes.axhspan(-DNL_LIMIT, DNL_LIMIT, color="0.9", zorder=0)
         for level in (-DNL_LIMIT, DNL_LIMIT):
             axes.axhline(level, color="k", linestyle="--", linewidth=0.8)

@@ -20,6 +20,8 @@ from kuscal_bench import (
     read_nodes,
     static_harness,
     static_sources,
+    transition_states,
+    transitions,
 )
 from model.cells import UNIT, nominal_cells
 from model.transfer import transfer
@@ -217,3 +219,67 @@ def test_comparison_loads():
         assert positive + 50 * 1e-3 == pytest.approx(kuscal_bench.COMPARISON_DROP)
         assert negative + 50 * 0.5e-3 == pytest.approx(0.0)
     assert not np.any([label.startswith("agree") for label, *_ in moved])
+
+
+def test_transition_states():
+    print("operating points: both sides of every MSB transition carry the word of their own MSB code")
+    words = list(range(10, 26))
+    states = transition_states("reset", None, 16, words)
+    assert len(states) == 32
+    levels = {label: values for label, values, condition, loads in states}
+    assert all(condition is None and loads is None for _, _, condition, loads in states)
+
+    def code_and_word(label):
+        values = levels[f"reset_{label}"]
+        code = (sum(values[f"c{index}"] for index in range(15)) << 6
+                | sum(values[f"c{index}"] for index in range(15, 22)) << 3
+                | sum(values[f"c{22 + bit}"] << bit for bit in range(3)))
+        return code, sum(values[f"k{bit}"] << bit for bit in range(6))
+
+    assert code_and_word("0") == (0, 10) and code_and_word("1023") == (1023, 25)
+    for j in range(1, 16):
+        assert code_and_word(f"below{j}") == (64 * j - 1, words[j - 1])
+        assert code_and_word(f"at{j}") == (64 * j, words[j])
+    assert all(values["t4"] == 1 and values["t0"] == 0 for values in levels.values())
+
+
+def ramp_points(errors, total=2e-3):
+    """I_P and I_N at the transition states of a ramp with a step error at each MSB transition."""
+    unit = total / 1024
+    jumps = np.concatenate([[0.0], np.cumsum(errors)])
+    points = {}
+    for label, levels, _, _ in transition_states("t", None, 16, [32] * 16):
+        code = (sum(levels[f"c{index}"] for index in range(15)) << 6
+                | sum(levels[f"c{index}"] for index in range(15, 22)) << 3
+                | sum(levels[f"c{22 + bit}"] << bit for bit in range(3)))
+        positive = unit * (code + jumps[code >> 6])
+        points[label] = (positive, total - positive)
+    return points
+
+
+@pytest.mark.parametrize("errors", [
+    [0.3, -0.5, 0.2] + [0.0] * 12,
+    [0.0] * 12 + [-0.2, 0.5, -0.3],
+])
+def test_transitions_give_planted_step_errors(errors):
+    print(f"operating points: step errors {errors[:3]} ... {errors[-3:]} LSB come back from I_P - I_N")
+    dnl = transitions(ramp_points(errors), "t")
+    assert dnl == pytest.approx(errors, abs=1e-12)
+
+
+def test_transitions_take_the_lsb_from_the_endpoints():
+    print("operating points: one step of 2 I_u at j = 8 on half the full scale; the endpoints hold 1024 I_u,")
+    print("so the LSB is 1024/1023 I_u and every other transition reads -1/1024")
+    errors = [0.0] * 15
+    errors[7] = 1.0
+    dnl = transitions(ramp_points(errors, total=1e-3), "t")
+    assert dnl[7] == pytest.approx(1022 / 1024, rel=1e-9)
+    assert np.delete(dnl, 7) == pytest.approx(-1 / 1024, rel=1e-9)
+
+
+def test_transitions_need_every_state():
+    print("operating points: a missing transition state fails")
+    points = ramp_points([0.0] * 15)
+    del points["t_at7"]
+    with pytest.raises(KeyError):
+        transitions(points, "t")

@@ -12,6 +12,7 @@ import plots  # noqa: E402
 from model.measure import sfdr_dbc  # noqa: E402
 
 RAW = np.round(np.linspace(-0.9, 1.1, 15), 3)
+TRIMMED = np.round(np.linspace(0.6, -0.7, 15), 3)
 CAL = np.round(np.linspace(0.2, -0.25, 15), 3)
 MODEL = CAL + 0.004
 
@@ -24,11 +25,15 @@ SWING = -0.2
 def write_dnl_log(folder, rows=None, raw_figure=None):
     """A dnl command log with progress lines around its table."""
     folder.mkdir(parents=True, exist_ok=True)
-    table = [f"{j:2d} {raw:+.3f} {cal:+.3f} {model:+.3f}" for j, raw, cal, model in zip(range(1, 16), RAW, CAL, MODEL)]
-    lines = ["cal: 1010 cycles at tt", "transistors: trim 15, w[1] 33, cal_clip 0", " j   raw    cal  model"]
+    table = [f"{j:2d} {raw:+.3f}  {trimmed:+.3f} {cal:+.3f} {model:+.3f}"
+             for j, raw, trimmed, cal, model in zip(range(1, 16), RAW, TRIMMED, CAL, MODEL)]
+    lines = ["cal: 1010 cycles at tt", "transistors: trim 15, w[1] 33, cal_clip 0",
+             "raw: reset trim 16, every word 32; trimmed: stored trim 15, every word 32; cal: calibrated words",
+             " j   raw trimmed    cal  model"]
     lines += table if rows is None else rows(table)
     lines += ["trim_transistors = 15", f"dnl_raw_lsb = {raw_figure or np.abs(RAW).max():.4f}",
-              f"dnl_cal_lsb = {np.abs(CAL).max():.4f}", "model_gap_lsb = 0.0040"]
+              f"dnl_trimmed_lsb = {np.abs(TRIMMED).max():.4f}", f"dnl_cal_lsb = {np.abs(CAL).max():.4f}",
+              "model_gap_lsb = 0.0040"]
     path = folder / "command.log"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -70,15 +75,18 @@ def test_dnl_log(tmp_path):
     print("plots: a dnl log is read to its table and worst figures")
     table = plots.read_dnl_log(write_dnl_log(tmp_path))
     assert table["raw"] == pytest.approx(RAW)
+    assert table["trimmed"] == pytest.approx(TRIMMED)
     assert table["cal"] == pytest.approx(CAL)
     assert table["model"] == pytest.approx(MODEL)
     assert table["dnl_raw_lsb"] == pytest.approx(1.1)
+    assert table["dnl_trimmed_lsb"] == pytest.approx(0.7)
     assert table["dnl_cal_lsb"] == pytest.approx(0.25)
 
 
 @pytest.mark.parametrize("case, rows, raw_figure", [
     ("short table", lambda table: table[:14], None),
-    ("garbled value", lambda table: table[:4] + [" 5 +0.1x3 +0.020 +0.021"] + table[5:], None),
+    ("garbled value", lambda table: table[:4] + [" 5 +0.1x3  +0.400 +0.020 +0.021"] + table[5:], None),
+    ("a missing column", lambda table: table[:4] + [" 5 +0.103 +0.020 +0.021"] + table[5:], None),
     ("transition out of order", lambda table: table[1:2] + table[:1] + table[2:], None),
     ("no table", lambda table: [], None),
     ("worst raw figure off the table", None, 1.25),

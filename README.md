@@ -90,7 +90,8 @@ but for the step and hold rows, whose words bbaaca4 changed.
 | row | limit | result | source |
 |---|---|---|---|
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
-| dnl_raw | printed | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench |
+| dnl_raw | printed | tt 0.958 and 0.636 LSB (`signoff sim signoff/kuscal.toml dnl --corner tt` outside CI); ss_cold and ff_hot not run yet | extracted core, operating points of the dnl bench at the reset trim 16 and every word at 32 |
+| dnl_trimmed_lsb (printed, no row) | none | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench at the stored trim and every word at 32 |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
 | dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI runs of a624407 and bbaaca4) | extracted core, drift bench; missed after three attempts, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
@@ -197,15 +198,15 @@ bounds.
 ## Linearity before and after calibration
 
 The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 2,
-from the dnl bench in the CI run of commit 825f416, on the extracted core: with every
-word at its centre (raw, from the operating points' differential steps), with the
+from the dnl bench in the CI run of commit 825f416, on the extracted core: at the stored
+trim with every word at its centre (from the operating points' differential steps), with the
 transistors' trim and code-1 word and the model's words 2 to 15 (calibrated, stepped on
 transistors), and the model's own figure for the calibrated words. Command 3 stored trim
 17 and w[1] = 33, and the words were 32 33 31 33 32 31 30 32 34 35 37 35 35 35 37 36.
 doc/datasheet.md plots every corner and sample of the CI run of commit ad09a85, which
 had the first release's cells, and the INL of the model's 500 dies of that run.
 
-| transition j | raw DNL (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
+| transition j | stored trim, every word at 32 (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
 |---|---|---|---|
 | 1 | -0.167 | +0.060 | +0.062 |
 | 2 | +0.292 | -0.242 | -0.241 |
@@ -312,7 +313,7 @@ one before (doc/design_notes.md, "Operating points by continuation").
 
 | bench | what it runs |
 |---|---|
-| dnl | command 3 on transistors through d_cosim, read back 992 cycles later once w[1] is stored; operating points at the stored trim, at the conversion drain and with IOUTP 0.17 V below VDD as an integrator holds it; words 2 to 15 from the model's copy of the comparison on the latter, with a comparator offset drawn from the sample's seed at 2 mV at 3 sigma and 200 uV rms of noise; then the 15 transitions stepped on transistors |
+| dnl | command 3 on transistors through d_cosim, read back 992 cycles later once w[1] is stored; operating points at the stored trim, at the conversion drain and with IOUTP 0.17 V below VDD as an integrator holds it; words 2 to 15 from the model's copy of the comparison on the latter, with a comparator offset drawn from the sample's seed at 2 mV at 3 sigma and 200 uV rms of noise; operating points of both sides of every MSB transition at the reset trim and words, for the DNL before calibration; then the 15 transitions stepped on transistors with the calibrated words |
 | tone | operating points at the reset trim and at every trim code, then the trim and words by the same modelled comparison, then 160 cycles of the 10.16 MHz tone |
 | drift | the same operating points and search as the tone bench on a seeded die, then every MSB transition with those words at the corner's own condition and at 1.62 and 1.98 V, -40 and 85 C, one sweep for each |
 | caldac | operating points of MSB cell 1 with the CALDAC at words 0, 31, 32 and 63, and L at every trim code |

@@ -31,15 +31,16 @@ paper 7.2).
 | supply VDD | 1.62 V to 1.98 V |
 | temperature | -40 C to 85 C |
 | clock | 100 MHz, on CLK and the logic's clk |
-| reference IREF | 50 uA +-2.7 % into the pin, from a source of 5 Mohm or more |
+| reference IREF | 50 uA into the pin, from a source of 5 Mohm or more |
 | load | 50 ohm from each of IOUTP and IOUTN to VDD |
 | start-up | 1 us from VDD and IREF within range to the first calibration |
 
 Full scale follows IREF, at 40 times IREF by design. Each output swings by about 100 mV
 below VDD. With exactly 50 uA the macro alone puts full scale between -2.3 % (ss, 1.62 V,
 -40 C) and +1.9 % (ff, 1.98 V, 85 C) of 2 mA over the sign-off corners and their
-crossings (dc bench), which leaves IREF -2.7 % and +3.1 % before full scale leaves
-2 mA +-5 %.
+crossings (dc bench). These are figures of the die without mismatch. A die's own
+mismatch moves full scale further, and an IREF error moves it by the same share, so at
+ss_cold an IREF 2.7 % low puts the full scale of some dies below 1.9 mA.
 
 In a 1 us ramp of VDD and IREF from 0 V at tt, the clock-period means of VBM, VBL and
 VBC came within 50 uV of their final values 110 ns, 180 ns and 510 ns after the ramp
@@ -134,7 +135,7 @@ about 9 % at 85 C, and the word holds the error of the calibration's own tempera
 drift bench measures the largest change of any transition when the words stored at a
 corner's own condition are used at the four ends of 1.62 to 1.98 V and -40 to 85 C.
 
-| calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end |
+| calibrated at | sample 1 | sample 2 | calibrated DNL at the worst end, worse of the two samples |
 |---|---|---|---|
 | tt (1.8 V, 27 C) | 0.163 LSB | 0.119 LSB | 0.32 LSB (sample 2) |
 | ff_hot (1.98 V, 85 C) | 0.233 LSB | 0.174 LSB | 0.30 LSB (sample 2) |
@@ -145,10 +146,11 @@ a624407. The limit of 0.15 LSB that the design aims at is not met (signoff/pendi
 across the whole temperature range a stored word leaves about a third of the mismatch
 error that it cancelled, and three attempts at the cells and the bias did not bring the
 change under 0.15 LSB (doc/design_notes.md, "Bias bank at four times the area").
-Calibrate again after the temperature has moved by more than about 40 C if you need the
-calibrated DNL figures of this datasheet. The fit of the drift runs in
-doc/design_notes.md ("Drift of a mismatched die") puts the change of a cell with an error
-of 0.9 LSB near 0.1 LSB for 40 C.
+
+The last column comes from two seeded dies at each corner, so it does not bound the
+calibrated DNL of every die. With the words held across the whole temperature range, the
+calibrated DNL of some dies fails the specification's 0.5 LSB. Calibrate again once the
+temperature has moved by about 40 C from the last calibration.
 
 ## Commands and status
 
@@ -261,7 +263,8 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
-| MSB-transition DNL before calibration (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
+| MSB-transition DNL before calibration, trim 16 and every word at 32 (LSB) | printed | 0.958, 0.636 | not run yet | not run yet | extracted core, dnl bench (`signoff sim` at tt, run outside CI) |
+| MSB-transition DNL at the stored trim, every word at 32 (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
 | model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
 | change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | 0.233, 0.174 | extracted core, drift bench (missed) |
 | SFDR, 10.16 MHz tone (dBc) | 56 at tt, 50 elsewhere | 67.6 | 66.7 | 65.0 | extracted core, tone bench |
@@ -322,10 +325,11 @@ source.
 
 ![MSB-transition DNL before and after calibration](dnl_msb.png)
 
-The DNL of each MSB transition on transistors, first with every word at 32 and then with
-the trim and code-1 word that the transistors' own calibration stored and the words 2 to
-15 that the model's search gives from there, for every corner and mismatch sample of the
-run.
+The DNL of each MSB transition on transistors, first at the trim that the transistors'
+own calibration stored with every word at 32 (the left panel's title calls this before
+calibration, but the trim search had already run), and then with that trim, the stored
+code-1 word and the words 2 to 15 that the model's search gives from there, for every
+corner and mismatch sample of the run.
 
 ![Calibrated INL over 500 model dies](inl_model.png)
 

@@ -614,7 +614,7 @@ the error at one temperature and leaves that change of it at the other end, and 
 bias mirrors and lower segments add theirs to every transition. The CI run of a624407
 shows this on every die (dnl bench and drift bench, same seed, extracted core):
 
-| die | dnl_raw (before calibration) | dnl_drift | ratio |
+| die | DNL at the stored trim, every word at 32 | dnl_drift | ratio |
 |---|---|---|---|
 | tt sample 1 | 0.838 LSB | 0.163 LSB | 0.19 |
 | tt sample 2 | 0.651 LSB | 0.119 LSB | 0.18 |
@@ -625,7 +625,7 @@ shows this on every die (dnl bench and drift bench, same seed, extracted core):
 
 Words stored at tt see at most 67 C of change, and at ss_cold and ff_hot the full
 125 C, so the ratio is about 0.19 and 0.33. Holding 0.15 LSB at ss_cold and ff_hot
-therefore needs a raw DNL of about 0.45 LSB or less, which is better than the 0.5 LSB
+therefore needs a DNL at the stored trim of about 0.45 LSB or less, better than the 0.5 LSB
 that the specification asks of the calibrated DAC: an array whose DNL needs no
 calibration at all. All three attempts follow that line. Cascodes (the first) removed the
 supply and drain-voltage terms, and longer sources (the second) and a larger bank (the

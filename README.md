@@ -90,8 +90,8 @@ but for the step and hold rows, whose words bbaaca4 changed.
 | row | limit | result | source |
 |---|---|---|---|
 | dnl_cal_typ, dnl_cal | calibrated MSB DNL <= 0.5 LSB | tt 0.187 and 0.242 LSB; ss_cold 0.198 and 0.163 LSB; ff_hot 0.168 and 0.205 LSB | extracted core, dnl bench |
-| dnl_raw | printed | tt 0.958 and 0.636 LSB (`signoff sim signoff/kuscal.toml dnl --corner tt` outside CI); ss_cold and ff_hot not run yet | extracted core, operating points of the dnl bench at the reset trim 16 and every word at 32 |
-| dnl_trimmed_lsb (printed, no row) | none | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB | extracted core, operating points of the dnl bench at the stored trim and every word at 32 |
+| dnl_raw | printed | tt 0.958 and 0.636 LSB; ss_cold 1.576 and 1.184 LSB; ff_hot 0.708 and 0.743 LSB (CI run of 3a97b23) | extracted core, operating points of the dnl bench at the reset trim 16 and every word at 32 |
+| dnl_trimmed_lsb (printed, no row) | none | tt 0.838 and 0.651 LSB; ss_cold 0.774 and 0.634 LSB; ff_hot 0.708 and 0.558 LSB (the same in the CI run of 3a97b23) | extracted core, operating points of the dnl bench at the stored trim and every word at 32 |
 | model_gap | model against transistors <= 0.15 LSB | 0.0015 to 0.0022 LSB | model and extracted core, dnl bench |
 | dnl_drift | <= 0.15 LSB | tt 0.163 and 0.119 LSB; ss_cold 0.261 and 0.203 LSB; ff_hot 0.233 and 0.174 LSB (CI runs of a624407 and bbaaca4) | extracted core, drift bench; missed after three attempts, in signoff/pending |
 | sfdr_typ, sfdr | >= 56 dBc at tt, >= 50 dBc everywhere | tt 67.6 dBc; ss_cold 66.7 dBc; ff_hot 65.0 dBc | extracted core, tone bench |
@@ -150,9 +150,13 @@ with 55,600 core seconds in its run folders against 15,530 in the run of a624407
 each dnl calibration transient took 4,369 to 4,960 s, in the run of a624407 983 to
 1,060 s, with every core busy in both. The time of a landing therefore depends on the
 machine by a factor of about 3.6, and a machine as slow as that one would take the run
-past its 120-minute limit. The six dnl runs are the longest chain: each runs command 3
-as about 1,045 clock cycles of the whole DAC on transistors in one ngspice thread, then
-operating points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
+past its 120-minute limit. The clean-clone CI run of commit 3a97b23, which adds 35
+operating points at the reset trim to each dnl run, took 6,258 s (104 minutes; spec rows
+5,720 s, faults 443 s) with nothing else running on another 8-core machine, on which
+each dnl calibration transient took 3,526 to 3,774 s and each new operating-point run
+35 to 165 s. The six dnl runs are the longest chain: each runs
+command 3 as about 1,045 clock cycles of the whole DAC on transistors in one ngspice
+thread, then operating points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
 run folders of that report (first file written to last), 15,684 core seconds in all:
 
 | bench | runs | longest run | all runs together |
@@ -198,31 +202,33 @@ bounds.
 ## Linearity before and after calibration
 
 The table gives the DNL of each MSB transition (codes 64j - 1 to 64j) at tt, sample 2,
-from the dnl bench in the CI run of commit 825f416, on the extracted core: at the stored
-trim with every word at its centre (from the operating points' differential steps), with the
+from the dnl bench in the CI run of commit 3a97b23, on the extracted core. The first
+column is before calibration, at the reset trim 16 with every word at 32, and the second
+at the stored trim with every word at 32, both from operating points. The third has the
 transistors' trim and code-1 word and the model's words 2 to 15 (calibrated, stepped on
-transistors), and the model's own figure for the calibrated words. Command 3 stored trim
-17 and w[1] = 33, and the words were 32 33 31 33 32 31 30 32 34 35 37 35 35 35 37 36.
-doc/datasheet.md plots every corner and sample of the CI run of commit ad09a85, which
-had the first release's cells, and the INL of the model's 500 dies of that run.
+transistors), and the last is the model's own figure for the calibrated words. Command 3
+stored trim 17 and w[1] = 33, and the words were 32 33 31 33 32 31 30 32 34 35 37 35 35
+35 37 36. The CI run of commit 825f416 gave the same last three columns. doc/datasheet.md
+plots the first and third columns for every corner and sample of the run of 3a97b23, and
+the INL of the model's 500 dies of the CI run of commit ad09a85.
 
-| transition j | stored trim, every word at 32 (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
-|---|---|---|---|
-| 1 | -0.167 | +0.060 | +0.062 |
-| 2 | +0.292 | -0.242 | -0.241 |
-| 3 | -0.624 | -0.094 | -0.093 |
-| 4 | +0.285 | +0.054 | +0.054 |
-| 5 | +0.354 | +0.051 | +0.051 |
-| 6 | +0.051 | -0.180 | -0.180 |
-| 7 | -0.598 | -0.066 | -0.067 |
-| 8 | -0.381 | +0.092 | +0.091 |
-| 9 | -0.382 | -0.153 | -0.153 |
-| 10 | -0.517 | +0.001 | +0.001 |
-| 11 | +0.401 | -0.120 | -0.120 |
-| 12 | +0.099 | +0.099 | +0.098 |
-| 13 | -0.044 | -0.044 | -0.045 |
-| 14 | -0.651 | -0.133 | -0.132 |
-| 15 | +0.150 | -0.081 | -0.081 |
+| transition j | before calibration (LSB) | stored trim, every word at 32 (LSB) | calibrated DNL (LSB) | model, calibrated (LSB) |
+|---|---|---|---|---|
+| 1 | +0.068 | -0.167 | +0.060 | +0.062 |
+| 2 | +0.527 | +0.292 | -0.242 | -0.241 |
+| 3 | -0.389 | -0.624 | -0.094 | -0.093 |
+| 4 | +0.520 | +0.285 | +0.054 | +0.054 |
+| 5 | +0.590 | +0.354 | +0.051 | +0.051 |
+| 6 | +0.286 | +0.051 | -0.180 | -0.180 |
+| 7 | -0.363 | -0.598 | -0.066 | -0.067 |
+| 8 | -0.146 | -0.381 | +0.092 | +0.091 |
+| 9 | -0.147 | -0.382 | -0.153 | -0.153 |
+| 10 | -0.282 | -0.517 | +0.001 | +0.001 |
+| 11 | +0.636 | +0.401 | -0.120 | -0.120 |
+| 12 | +0.335 | +0.099 | +0.099 | +0.098 |
+| 13 | +0.192 | -0.044 | -0.044 | -0.045 |
+| 14 | -0.415 | -0.651 | -0.133 | -0.132 |
+| 15 | +0.385 | +0.150 | -0.081 | -0.081 |
 
 ## Set-up
 

@@ -263,7 +263,7 @@ and 85 C. Two seeded mismatch samples are run where the table gives two figures.
 | parameter | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
 | MSB-transition DNL after calibration (LSB) | 0.5 or less | 0.187, 0.242 | 0.198, 0.163 | 0.168, 0.205 | extracted core, dnl bench |
-| MSB-transition DNL before calibration, trim 16 and every word at 32 (LSB) | printed | 0.958, 0.636 | not run yet | not run yet | extracted core, dnl bench (`signoff sim` at tt, run outside CI) |
+| MSB-transition DNL before calibration, trim 16 and every word at 32 (LSB) | printed | 0.958, 0.636 | 1.576, 1.184 | 0.708, 0.743 | extracted core, dnl bench (CI run of 3a97b23) |
 | MSB-transition DNL at the stored trim, every word at 32 (LSB) | printed | 0.838, 0.651 | 0.774, 0.634 | 0.708, 0.558 | extracted core, dnl bench |
 | model against transistors, calibrated DNL (LSB) | 0.15 or less | 0.0018, 0.0017 | 0.0015, 0.0015 | 0.0022, 0.0022 | model and extracted core, dnl bench |
 | change of any MSB transition over supply and temperature, stored words (LSB) | 0.15 or less | 0.163, 0.119 | 0.261, 0.203 | 0.233, 0.174 | extracted core, drift bench (missed) |
@@ -319,17 +319,18 @@ saves until the integrators are made smaller.
 
 ## Linearity before and after calibration
 
-The plots of this datasheet, but for the layout, are drawn by doc/plots.py (`make plots`)
-from the run folders of the CI run of commit ad09a85, and each names its run, corner and
-source.
+doc/plots.py draws the plots of this datasheet, but for the layout (`make plots`): the
+MSB DNL from the run folders of the CI run of commit 3a97b23, and the others from those of
+the CI run of commit ad09a85. Each plot names its run, corner and source.
 
 ![MSB-transition DNL before and after calibration](dnl_msb.png)
 
-The DNL of each MSB transition on transistors, first at the trim that the transistors'
-own calibration stored with every word at 32 (the left panel's title calls this before
-calibration, but the trim search had already run), and then with that trim, the stored
-code-1 word and the words 2 to 15 that the model's search gives from there, for every
-corner and mismatch sample of the run.
+The DNL of each MSB transition on transistors, first before calibration, at the reset
+trim 16 with every word at 32, and then with the trim and code-1 word that the
+transistors' own calibration stored and the words 2 to 15 that the model's search gives
+from there, for every corner and mismatch sample of the run. Over its six dies the largest
+|DNL| is 0.64 to 1.58 LSB before calibration, 0.56 to 0.84 LSB at the stored trim with
+every word at 32 (the performance table's row), and 0.16 to 0.24 LSB after calibration.
 
 ![Calibrated INL over 500 model dies](inl_model.png)
 

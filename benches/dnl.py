@@ -136,6 +136,8 @@ def main():
     print("words: " + " ".join(str(word) for word in words), flush=True)
 
     # DNL before calibration: the same die at the reset trim and words
+    # These points get a sweep of their own, because appended to the DC sweep the
+    # change of trim left most of them stepping gmin.
     reset_states = [(label, input_levels(code, RESET_WORD, RESET_TRIM)) for label, code in AGREEMENT_CODES]
     reset_states += transition_states("reset", None, RESET_TRIM, [RESET_WORD] * (MSB_COUNT + 1))
     reset = points.run("reset", reset_states)

@@ -155,17 +155,22 @@ def test_nodesets_leave_out_driven_and_device_nodes():
         read_nodes("", FOLDER)
 
 
+def decoded(levels):
+    """Code, CALDAC word and trim code that a state's latch levels carry."""
+    code = (sum(levels[f"c{index}"] for index in range(15)) << 6
+            | sum(levels[f"c{index}"] for index in range(15, 22)) << 3
+            | sum(levels[f"c{22 + bit}"] << bit for bit in range(3)))
+    word = sum(levels[f"k{bit}"] << bit for bit in range(6))
+    return code, word, sum(levels[f"t{bit}"] << bit for bit in range(5))
+
+
 def synthetic_points(cells, trim, words=None, droop=0.0):
     """I_P and I_N of every DC state from model cells, with a common-mode droop."""
     words = words or [32] * 16
     total = cells.total(trim)
     points = {}
     for label, levels in dc_states(trim, trim_law=True):
-        code_trim = sum(levels[f"t{bit}"] << bit for bit in range(5))
-        word = sum(levels[f"k{bit}"] << bit for bit in range(6))
-        code = (sum(levels[f"c{index}"] for index in range(15)) << 6
-                | sum(levels[f"c{index}"] for index in range(15, 22)) << 3
-                | sum(levels[f"c{22 + bit}"] << bit for bit in range(3)))
+        code, word, code_trim = decoded(levels)
         local = list(words)
         local[code >> 6] = word if code >> 6 else 32
         if code >> 6 == 0 and word != 32:
@@ -229,18 +234,13 @@ def test_transition_states():
     levels = {label: values for label, values, condition, loads in states}
     assert all(condition is None and loads is None for _, _, condition, loads in states)
 
-    def code_and_word(label):
-        values = levels[f"reset_{label}"]
-        code = (sum(values[f"c{index}"] for index in range(15)) << 6
-                | sum(values[f"c{index}"] for index in range(15, 22)) << 3
-                | sum(values[f"c{22 + bit}"] << bit for bit in range(3)))
-        return code, sum(values[f"k{bit}"] << bit for bit in range(6))
+    def state(label):
+        return decoded(levels[f"reset_{label}"])
 
-    assert code_and_word("0") == (0, 10) and code_and_word("1023") == (1023, 25)
+    assert state("0") == (0, 10, 16) and state("1023") == (1023, 25, 16)
     for j in range(1, 16):
-        assert code_and_word(f"below{j}") == (64 * j - 1, words[j - 1])
-        assert code_and_word(f"at{j}") == (64 * j, words[j])
-    assert all(values["t4"] == 1 and values["t0"] == 0 for values in levels.values())
+        assert state(f"below{j}") == (64 * j - 1, words[j - 1], 16)
+        assert state(f"at{j}") == (64 * j, words[j], 16)
 
 
 def ramp_points(errors, total=2e-3):
@@ -249,9 +249,7 @@ def ramp_points(errors, total=2e-3):
     jumps = np.concatenate([[0.0], np.cumsum(errors)])
     points = {}
     for label, levels, _, _ in transition_states("t", None, 16, [32] * 16):
-        code = (sum(levels[f"c{index}"] for index in range(15)) << 6
-                | sum(levels[f"c{index}"] for index in range(15, 22)) << 3
-                | sum(levels[f"c{22 + bit}"] << bit for bit in range(3)))
+        code = decoded(levels)[0]
         positive = unit * (code + jumps[code >> 6])
         points[label] = (positive, total - positive)
     return points

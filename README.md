@@ -154,7 +154,7 @@ past its 120-minute limit. The clean-clone CI run of commit 3a97b23, which adds 
 operating points at the reset trim to each dnl run, took 6,258 s (104 minutes; spec rows
 5,720 s, faults 443 s) with nothing else running on another 8-core machine, on which
 each dnl calibration transient took 3,526 to 3,774 s and each new operating-point run
-35 to 165 s. The six dnl runs are the longest chain: each runs
+35 to 165 s. That run is over the budget of 75 minutes and inside the limit of 120. The six dnl runs are the longest chain: each runs
 command 3 as about 1,045 clock cycles of the whole DAC on transistors in one ngspice
 thread, then operating points and 125 stepped cycles. The times of each bench in the run of bbaaca4, from the
 run folders of that report (first file written to last), 15,684 core seconds in all:

@@ -325,12 +325,13 @@ the CI run of commit ad09a85. Each plot names its run, corner and source.
 
 ![MSB-transition DNL before and after calibration](dnl_msb.png)
 
-The DNL of each MSB transition on transistors, first before calibration, at the reset
-trim 16 with every word at 32, and then with the trim and code-1 word that the
-transistors' own calibration stored and the words 2 to 15 that the model's search gives
-from there, for every corner and mismatch sample of the run. Over its six dies the largest
-|DNL| is 0.64 to 1.58 LSB before calibration, 0.56 to 0.84 LSB at the stored trim with
-every word at 32 (the performance table's row), and 0.16 to 0.24 LSB after calibration.
+The DNL of each MSB transition on transistors with the extracted core, first before
+calibration, at the reset trim 16 with every word at 32, and then with the trim and
+code-1 word that the transistors' own calibration stored and the words 2 to 15 that the
+model's search gives from there, for every corner and mismatch sample of the run. Over
+its six dies the largest |DNL| is 0.64 to 1.58 LSB before calibration, 0.56 to 0.84 LSB
+at the stored trim with every word at 32 (the performance table's row), and 0.16 to 0.24
+LSB after calibration.
 
 ![Calibrated INL over 500 model dies](inl_model.png)
 

@@ -422,7 +422,12 @@ A point in mid-sweep that needs gmin stepping leaves most later points of its sw
 stepping gmin too, which the drift bench meets at -40 C (24 of 32 points at 1.62 V and
 -40 C on sample 1 at tt), and nodesets make every matrix load about five times slower on
 the whole DAC. The 24-copy mismatch deck of the model bench took 1,507 s as a sweep
-against 678 s as separate ops, so it still solves each state by op.
+against 678 s as separate ops, so it still solves each state by op. The dnl bench's
+points at the reset trim are a sweep of their own for the same reason: appended to the
+DC sweep at the stored trim, they stepped gmin at 66 of its 94 points at ss_cold, sample
+1, and took 351 s on an idle machine, about what the two sweeps took in the CI run of
+3a97b23 with every core busy (367 s). dnl_raw and the cells were the same to the printed
+digits (a trial outside CI on the extracted core of a75d14d).
 
 Two other speed-ups were tried and dropped. KLU in the cosim transient stopped at its
 first step with "timestep too small" at a latch input, so the clocked decks keep the
